@@ -1,0 +1,27 @@
+# Droop probe build and test targets
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+IVFLAGS  ?= -g2012 -Wall
+BUILD    := build
+
+.PHONY: all rtl seq-test clean
+
+all: rtl
+
+rtl: $(BUILD)/sequencer_cosim.vvp
+
+seq-test: $(BUILD)/sequencer_tb.vvp
+	$(VVP) -n $<
+
+$(BUILD)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s sequencer_cosim -o $@ $^
+
+$(BUILD)/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s sequencer_tb -o $@ $^
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -f $(BUILD)/sequencer_cosim.vvp $(BUILD)/sequencer_tb.vvp

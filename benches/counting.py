@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# toggle counts of the count benches
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CLEARING_WINDOWS = 4
+ALLOWED_ERROR = 2
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_waves(path, columns=("v(en)", "v(tap)")):
+    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    wanted = ["time", *columns]
+    if names != wanted:
+        raise WaveError(f"{path}: columns are {names}, expected {wanted}")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise WaveError(f"{path}: {error}") from None
+    if len(rows) < 10 or any(len(row) != len(wanted) for row in rows):
+        raise WaveError(f"{path}: too few or ragged rows")
+    table = np.array(rows)
+    if not np.all(np.diff(table[:, 0]) > 0) or not np.all(np.isfinite(table)):
+        raise WaveError(f"{path}: time does not rise, or a value is not finite")
+    return {name: table[:, index] for index, name in enumerate(wanted)}
+
+
+def crossings(time, value, level, rising):
+    """Interpolated times where value crosses level in one direction."""
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_edges(time, value, low, high):
+    """Times at which value passes high after it was last below low."""
+    edges, armed = [], value[0] < low
+    for moment, level in zip(time, value):
+        if armed and level > high:
+            edges.append(moment)
+            armed = False
+        elif level < low:
+            armed = True
+    return np.array(edges)
+
+
+def windows(time, enable):
+    """(rise, fall) pairs of the enable at half its swing."""
+    half = 0.5 * np.max(enable)
+    rises, falls = crossings(time, enable, half, True), crossings(time, enable, half, False)
+    if len(rises) != len(falls) or np.any(falls <= rises):
+        raise WaveError("enable does not start and end low")
+    return list(zip(rises, falls))
+
+
+def tap_edges(waves):
+    top = np.max(waves["v(tap)"])
+    return rising_edges(waves["time"], waves["v(tap)"], 0.3 * top, 0.7 * top)
+
+
+def gated_count(waves, counted):
+    """Mean width of the counted windows after the clearing ones, and the TAP edges after clearing."""
+    found = windows(waves["time"], waves["v(en)"])
+    if len(found) != CLEARING_WINDOWS + counted:
+        raise WaveError(f"gated run has {len(found)} windows, expected {CLEARING_WINDOWS + counted}")
+    width = float(np.mean([fall - rise for rise, fall in found[CLEARING_WINDOWS:]]))
+    cleared = found[CLEARING_WINDOWS - 1][1]
+    return width, int(np.sum(tap_edges(waves) > cleared))
+
+
+def reference_count(waves, span):
+    """TAP edges in the first span of the long window that follows the clearing windows."""
+    found = windows(waves["time"], waves["v(en)"])
+    if len(found) != CLEARING_WINDOWS + 1:
+        raise WaveError(f"reference run has {len(found)} windows, expected {CLEARING_WINDOWS + 1}")
+    start, end = found[-1]
+    if end - start < span:
+        raise WaveError(f"reference window is {(end - start) * 1e9:.3f} ns, shorter than {span * 1e9:.3f} ns")
+    edges = tap_edges(waves)
+    return int(np.sum((edges > start) & (edges <= start + span)))
+
+
+def match_figures(gated, reference, counted=64):
+    """Figures of the match bench from its gated and continuous runs."""
+    width, gated_total = gated_count(gated, counted)
+    reference_total = reference_count(reference, counted * width)
+    error = abs(gated_total - reference_total)
+    return {"window_ps": width * 1e12, "gated_count": gated_total, "reference_count": reference_total,
+            "count_error": error, "within_2": int(error <= ALLOWED_ERROR)}
+
+
+def counter_value(waves, bits=4):
+    """Counter state at the end of a run, from Q0 upward."""
+    top = max(np.max(waves[f"v(q{bit})"]) for bit in range(bits))
+    ending = waves["time"] > waves["time"][-1] - 1e-9
+    levels = [float(np.mean(waves[f"v(q{bit})"][ending])) for bit in range(bits)]
+    if any(0.2 * top < level < 0.8 * top for level in levels):
+        raise WaveError(f"counter bits are not settled at the end: {levels}")
+    return sum(1 << bit for bit, level in enumerate(levels) if level > 0.5 * top)
+
+
+def hold_figures(short, long, counted=16, modulus=16):
+    """Count moved by the hold: counter states and TAP edges of the two runs."""
+    shift = (counter_value(long) - counter_value(short)) % modulus
+    _, short_edges = gated_count(short, counted)
+    _, long_edges = gated_count(long, counted)
+    return {"count_shift": min(shift, modulus - shift), "ring_shift": abs(long_edges - short_edges),
+            "short_count": short_edges}
+
+
+def steps_figures(runs, counted=64, first=0.90, step=0.06):
+    """Counts and windows at each rail step, and the smallest rise between neighbouring steps."""
+    figures, counts = {}, []
+    for index, waves in enumerate(runs):
+        width, total = gated_count(waves, counted)
+        label = f"{first + step * index:.2f}".replace(".", "p")
+        figures[f"count_{label}"] = total
+        figures[f"width_{label}_ps"] = width * 1e12
+        counts.append(total)
+    figures["min_rise_counts"] = min(later - earlier for earlier, later in zip(counts, counts[1:]))
+    return figures
+
+
+def renamed(waves, prefix="v(xch."):
+    """The channel's EN and TAP under the names the counting functions use."""
+    return {name.replace(prefix, "v("): value for name, value in waves.items()}
+
+
+def clkd_to_cnt(waves, first, last):
+    """Earliest first change and latest last change of CNT after each rising CLKD from first to last (seconds)."""
+    time = waves["time"]
+    top = np.max(waves["v(clkd)"])
+    edges = [edge for edge in crossings(time, waves["v(clkd)"], 0.5 * top, True) if first <= edge <= last]
+    changes = np.sort(np.concatenate([np.concatenate([crossings(time, waves[f"v(cnt{bit})"], 0.5 * top, rising)
+                                                      for rising in (True, False)]) for bit in range(4)]))
+    earliest, latest = [], []
+    for edge, following in zip(edges, edges[1:] + [edges[-1] + (edges[-1] - edges[-2])]):
+        moved = changes[(changes > edge) & (changes <= following)]
+        if len(moved):
+            earliest.append(moved[0] - edge)
+            latest.append(moved[-1] - edge)
+    if not earliest:
+        raise WaveError("CNT never moved after a rising CLKD")
+    return min(earliest), max(latest)
+
+
+def chain_figures(gated, reference, accumulated, counted):
+    """Figures of the chain bench: the sequencer's count against the reference and the ring's own edges."""
+    channel = renamed(gated)
+    width, edges = gated_count(channel, counted)
+    reference_total = reference_count(renamed(reference), counted * width)
+    found = windows(channel["time"], channel["v(en)"])
+    earliest, latest = clkd_to_cnt(gated, found[CLEARING_WINDOWS][0] - 1e-9, found[-1][1] + 4e-9)
+    return {"window_ps": width * 1e12, "accumulated": accumulated, "tap_edges": edges, "reference_count": reference_total,
+            "count_error": abs(accumulated - reference_total), "readout_error": abs(accumulated - edges),
+            "clkd_cnt_min_ns": earliest * 1e9, "clkd_cnt_max_ns": latest * 1e9}
+
+
+def after(waves, start):
+    """The part of a run from start on, so that a supply ramp's glitches are not taken for windows."""
+    keep = waves["time"] >= start
+    return {name: value[keep] for name, value in waves.items()}
+
+
+def startup_figures(orders, reference, counted=16, start=45e-9):
+    """Count error of the first burst after each supply order, against one continuous reference."""
+    reference = after(renamed(reference), start)
+    figures = {}
+    for label, waves in orders.items():
+        width, total = gated_count(after(renamed(waves), start), counted)
+        error = abs(total - reference_count(reference, counted * width))
+        figures[f"{label}_count"] = total
+        figures[f"{label}_window_ps"] = width * 1e12
+        figures[f"{label}_error"] = error
+    figures["count_error"] = [figures[f"{label}_error"] for label in orders]
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        for one in value if isinstance(value, list) else [value]:
+            print(f"{name} = {one:.4g}" if isinstance(one, float) else f"{name} = {one}")
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise WaveError("usage: counting.py BENCH FOLDER")
+    bench, folder = argv[1], Path(argv[2])
+    print(f"counting {bench} in {folder}", file=sys.stderr)
+    if bench == "match":
+        print_figures(match_figures(read_waves(folder / "match_gated"), read_waves(folder / "match_reference")))
+    elif bench == "steps":
+        print_figures(steps_figures([read_waves(folder / f"steps_{index}") for index in range(8)]))
+    elif bench == "startup":
+        columns = ("v(xch.en)", "v(xch.tap)")
+        orders = {"quiet_first": read_waves(folder / "startup_quiet_first", columns),
+                  "rail_first": read_waves(folder / "startup_rail_first", columns)}
+        print_figures(startup_figures(orders, read_waves(folder / "startup_reference", columns)))
+    elif bench == "hold":
+        columns = ("v(en)", "v(tap)", "v(q0)", "v(q1)", "v(q2)", "v(q3)")
+        print_figures(hold_figures(read_waves(folder / "hold_short", columns), read_waves(folder / "hold_long", columns)))
+    else:
+        raise WaveError(f"no bench {bench}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except WaveError as error:
+        print(f"counting: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,182 @@
+# tests of the count benches' counting
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import counting  # noqa: E402
+
+STEP = 2e-12
+EDGE = 20e-12
+VRAIL = 1.2
+
+
+def pulses(time, starts, widths):
+    """Trapezoid pulses of VRAIL whose 50% width is exactly each width."""
+    wave = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        up = np.clip((time - start) / EDGE, 0, 1)
+        down = np.clip((time - (start + width)) / EDGE, 0, 1)
+        wave = np.maximum(wave, up - down)
+    return VRAIL * wave
+
+
+def tap(time, rises, high=100e-12):
+    return pulses(time, rises, [high] * len(rises))
+
+
+def write(path, time, enable, output):
+    rows = "\n".join(f"{t:.6e} {e:.6e} {o:.6e}" for t, e, o in zip(time, enable, output))
+    path.write_text("time v(en) v(tap)\n" + rows + "\n")
+    return path
+
+
+def gated_run(tmp_path, width, count):
+    time = np.arange(0, 140e-9, STEP)
+    starts = [3e-9 + 2e-9 * k for k in range(4)] + [11e-9 + 2e-9 * k for k in range(64)]
+    enable = pulses(time, [s - EDGE / 2 for s in starts], [width] * len(starts))
+    rises = [12e-9 + 1.5e-9 * k for k in range(count)]
+    return counting.read_waves(write(tmp_path / "match_gated", time, enable, tap(time, rises)))
+
+
+def reference_run(tmp_path, width, inside, after=3):
+    span = 64 * width
+    time = np.arange(0, 12.5e-9 + span + 1e-9, STEP)
+    starts = [3e-9 + 2e-9 * k for k in range(4)] + [11e-9]
+    widths = [width] * 4 + [span + 50e-12]
+    enable = pulses(time, [s - EDGE / 2 for s in starts], widths)
+    begin = 11e-9 - EDGE / 2
+    rises = [begin + span * (k + 0.5) / inside - 50e-12 for k in range(inside)]
+    rises += [begin + span + 5e-12 + 100e-12 * k for k in range(after)]
+    return counting.read_waves(write(tmp_path / "match_reference", time, enable, tap(time, rises, 40e-12)))
+
+
+def test_known_counts_and_width(tmp_path):
+    print("gated 20, reference 18, window 200 ps")
+    figures = counting.match_figures(gated_run(tmp_path, 200e-12, 20), reference_run(tmp_path, 200e-12, 18))
+    assert figures["window_ps"] == pytest.approx(200, abs=0.5)
+    assert figures["gated_count"] == 20
+    assert figures["reference_count"] == 18
+    assert figures["count_error"] == 2
+    assert figures["within_2"] == 1
+
+
+def test_error_in_the_other_order(tmp_path):
+    print("gated 18, reference 21")
+    figures = counting.match_figures(gated_run(tmp_path, 200e-12, 18), reference_run(tmp_path, 200e-12, 21))
+    assert figures["count_error"] == 3
+    assert figures["within_2"] == 0
+
+
+def test_half_width_is_seen(tmp_path):
+    print("window 100 ps")
+    figures = counting.match_figures(gated_run(tmp_path, 100e-12, 10), reference_run(tmp_path, 100e-12, 10))
+    assert figures["window_ps"] == pytest.approx(100, abs=0.5)
+    assert figures["count_error"] == 0
+
+
+def test_inverted_enable_fails(tmp_path):
+    print("enable swapped in polarity")
+    waves = gated_run(tmp_path, 200e-12, 20)
+    with pytest.raises(counting.WaveError):
+        counting.windows(waves["time"], VRAIL - waves["v(en)"])
+
+
+def test_short_reference_fails(tmp_path):
+    print("reference shorter than 64 windows")
+    gated = gated_run(tmp_path, 200e-12, 20)
+    with pytest.raises(counting.WaveError):
+        counting.match_figures(gated, reference_run(tmp_path, 150e-12, 18))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(counting.WaveError):
+        counting.read_waves(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("case", ["match_garbled.txt", "match_wrong_columns.txt"])
+def test_garbled_file_fails(case):
+    with pytest.raises(counting.WaveError):
+        counting.read_waves(ROOT / "tests" / "cases" / case)
+
+
+def test_main_exits_non_zero_on_missing_run(tmp_path):
+    gated_run(tmp_path, 200e-12, 20)
+    with pytest.raises(counting.WaveError):
+        counting.main(["counting.py", str(tmp_path)])
+
+
+def counter_run(value, count, top=1.2):
+    """A run of 4 clearing and 16 counted windows whose counter ends at value."""
+    time = np.arange(0, 46e-9, 10e-12)
+    starts = [3e-9 + 2e-9 * k for k in range(4)] + [11e-9 + 2e-9 * k for k in range(16)]
+    waves = {"time": time, "v(en)": pulses(time, starts, [200e-12] * len(starts)),
+             "v(tap)": tap(time, [12e-9 + 1.7e-9 * k for k in range(count)])}
+    for bit in range(4):
+        waves[f"v(q{bit})"] = np.full_like(time, top if value >> bit & 1 else 0.0)
+    return waves
+
+
+def test_counter_value_reads_q0_as_least_significant():
+    assert counting.counter_value(counter_run(0b0001, 3)) == 1
+    assert counting.counter_value(counter_run(0b1000, 3)) == 8
+    assert counting.counter_value(counter_run(0b0110, 3)) == 6
+
+
+def test_hold_shift_in_both_orders_and_across_the_wrap():
+    print("hold shift 2 either way, and 15 to 1 across the wrap")
+    assert counting.hold_figures(counter_run(5, 9), counter_run(7, 9))["count_shift"] == 2
+    assert counting.hold_figures(counter_run(7, 9), counter_run(5, 9))["count_shift"] == 2
+    assert counting.hold_figures(counter_run(15, 9), counter_run(1, 9))["count_shift"] == 2
+    figures = counting.hold_figures(counter_run(5, 9), counter_run(5, 12))
+    assert figures["count_shift"] == 0
+    assert figures["ring_shift"] == 3
+
+
+def test_unsettled_counter_fails():
+    waves = counter_run(5, 9)
+    waves["v(q1)"][-50:] = 0.6
+    with pytest.raises(counting.WaveError):
+        counting.counter_value(waves)
+
+
+def test_steps_take_the_smallest_rise(tmp_path):
+    print("counts 10 12 13 16 18 19 23 25: smallest rise 1")
+    counts = [10, 12, 13, 16, 18, 19, 23, 25]
+    runs = [gated_run(tmp_path, 200e-12, count) for count in counts]
+    figures = counting.steps_figures(runs)
+    assert figures["min_rise_counts"] == 1
+    assert figures["count_0p90"] == 10
+    assert figures["count_1p32"] == 25
+    assert figures["width_1p32_ps"] == pytest.approx(200, abs=0.5)
+
+
+def test_steps_see_a_fall(tmp_path):
+    counts = [10, 12, 11, 16, 18, 19, 23, 25]
+    runs = [gated_run(tmp_path, 200e-12, count) for count in counts]
+    assert counting.steps_figures(runs)["min_rise_counts"] == -1
+
+
+def channel_run(starts, widths, rises, end):
+    time = np.arange(0, end, 10e-12)
+    return {"time": time, "v(xch.en)": pulses(time, starts, widths), "v(xch.tap)": tap(time, rises, 40e-12)}
+
+
+def test_startup_errors_for_each_order_and_glitches_before_start_ignored():
+    print("quiet first 9 edges, rail first 6 edges, reference 8")
+    clearing = [49.6e-9 + 2e-9 * k for k in range(4)]
+    counted = [57.6e-9 + 2e-9 * k for k in range(16)]
+    glitch = [25e-9]
+    quiet = channel_run(glitch + clearing + counted, [200e-12] * 21, [60e-9 + 2.5e-9 * k for k in range(9)], 92e-9)
+    rail = channel_run(clearing + counted, [200e-12] * 20, [60e-9 + 2.5e-9 * k for k in range(6)], 92e-9)
+    span = 16 * 200e-12
+    reference = channel_run(clearing + [59e-9], [200e-12] * 4 + [span + 100e-12],
+                            [59e-9 + span * (k + 0.5) / 8 for k in range(8)] + [59e-9 + span + 20e-12], 66e-9)
+    figures = counting.startup_figures({"quiet_first": quiet, "rail_first": rail}, reference)
+    assert figures["quiet_first_error"] == 1
+    assert figures["rail_first_error"] == 2
+    assert figures["count_error"] == [1, 2]
