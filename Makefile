@@ -5,7 +5,7 @@ VVP      ?= vvp
 IVFLAGS  ?= -g2012 -Wall
 BUILD    := build
 
-.PHONY: all rtl seq-test clean
+.PHONY: all rtl seq-test unit signoff test clean
 
 all: rtl
 
@@ -13,6 +13,16 @@ rtl: $(BUILD)/sequencer_cosim.vvp
 
 seq-test: $(BUILD)/sequencer_tb.vvp
 	$(VVP) -n $<
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/droop_probe.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit seq-test signoff
 
 $(BUILD)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer_cosim -o $@ $^

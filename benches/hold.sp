@@ -3,12 +3,11 @@ hold: counter and ring through a 1 us hold
 * run modes: 0 windows back to back, 1 with a 1 us hold after the eighth window, 2 trim trial
 .param mode=2 trim=0 hold=1u
 .param vsearch=1.11
-.param vrun={vsearch > 0 ? vsearch : vrail}
 .param gap={mode == 1 ? hold : 0.1n}
 
 * supplies
 VQ VDDQ 0 {vdd}
-VR VRAIL 0 {vrun}
+VR VRAIL 0 {vsearch > 0 ? vsearch : vrail}
 
 * window clock
 * The clock keeps running through the hold; ARM is low there, so no window opens.

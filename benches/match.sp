@@ -3,13 +3,12 @@ match: 64 gated windows against a continuous run of 64 windows' length
 * run modes: 0 gated, 1 continuous reference, 2 trim trial
 .param mode=2 trim=0 nwin=64 tlong=12.8e-9
 .param vsearch=1.11
-.param vrun={vsearch > 0 ? vsearch : vrail}
 .param tarmoff={mode == 1 ? 10.5e-9 : 10.5e-9 + nwin*2e-9}
 .param longlevel={mode == 1 ? vdd : 0}
 
 * supplies
 VQ VDDQ 0 {vdd}
-VR VRAIL 0 {vrun}
+VR VRAIL 0 {vsearch > 0 ? vsearch : vrail}
 
 * 500 MHz window clock
 VCK ck 0 pulse(0 {vdd} 1n 30p 30p 970p 2n)
