@@ -22,7 +22,9 @@ def deck(template, folder, extra=""):
         vvp.symlink_to(ROOT / "build" / "sequencer_cosim.vvp")
     body = "\n".join(lines[1:]).replace("$ROOT/build/sequencer_cosim.vvp", "./sequencer_cosim.vvp")
     body = body.replace("$ROOT", str(ROOT))
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                      f".include {cells}",
                       body, extra, ".end", ""])
     path = folder / template
     path.write_text(text)

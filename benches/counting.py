@@ -202,7 +202,7 @@ def main(argv):
     if bench == "match":
         print_figures(match_figures(read_waves(folder / "match_gated"), read_waves(folder / "match_reference")))
     elif bench == "steps":
-        print_figures(steps_figures([read_waves(folder / f"steps_{index}") for index in range(8)]))
+        print_figures(steps_figures([read_waves(folder / f"steps_{0.90 + 0.06 * index:.2f}") for index in range(8)]))
     elif bench == "startup":
         columns = ("v(xch.en)", "v(xch.tap)")
         orders = {"quiet_first": read_waves(folder / "startup_quiet_first", columns),

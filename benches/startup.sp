@@ -19,15 +19,16 @@ XCLK CLK clksrc VDDB 0 sg13g2_buf_4
 VCKE ckesrc 0 pwl(0 0 42.5n 0 42.53n {vdd})
 XCKE CKE ckesrc VDDB 0 sg13g2_buf_1
 
-* delay code 0, trim code 0
+* delay code 0, trim code 3
+* Narrower windows do not reach the ring at VRAIL 0.90 V.
 XPOL POL 0 VDDB 0 sg13g2_buf_1
 XD4 D4 0 VDDB 0 sg13g2_buf_1
 XD3 D3 0 VDDB 0 sg13g2_buf_1
 XD2 D2 0 VDDB 0 sg13g2_buf_1
 XD1 D1 0 VDDB 0 sg13g2_buf_1
 XD0 D0 0 VDDB 0 sg13g2_buf_1
-XT1 TRIM1 0 VDDB 0 sg13g2_buf_1
-XT0 TRIM0 0 VDDB 0 sg13g2_buf_1
+XT1 TRIM1 VDDB VDDB 0 sg13g2_buf_1
+XT0 TRIM0 VDDB VDDB 0 sg13g2_buf_1
 
 * ARM from a falling-edge flop of CLKD, as the sequencer makes it
 * Four clearing windows with RUN low, then 16 counted windows.
@@ -61,10 +62,10 @@ reset
 tran 10p 92n uic
 wrdata startup_rail_first v(xch.en) v(xch.tap)
 
-* continuous reference, long enough for 16 of the widest windows
+* continuous reference, long enough for 16 windows of trim code 3 at ss_cold
 alterparam mode = 2
-alterparam tlong = 4.5n
+alterparam tlong = 7.5n
 reset
-tran 10p 66n uic
+tran 10p 69n uic
 wrdata startup_reference v(xch.en) v(xch.tap)
 .endc

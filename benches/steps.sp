@@ -54,13 +54,10 @@ set wr_vecnames
 .include trim_search.inc
 
 * run 64 windows from the cleared ring at each rail step
-let step = 0
-while step < 8
-  let volts = 0.9 + 0.06*step
-  alterparam vstep = $&volts
+foreach volts 0.90 0.96 1.02 1.08 1.14 1.20 1.26 1.32
+  alterparam vstep = $volts
   reset
   tran 10p 140n
-  wrdata steps_$&step v(EN) v(TAP)
-  let step = step + 1
+  wrdata steps_$volts v(EN) v(TAP)
 end
 .endc

@@ -180,3 +180,65 @@ def test_startup_errors_for_each_order_and_glitches_before_start_ignored():
     assert figures["quiet_first_error"] == 1
     assert figures["rail_first_error"] == 2
     assert figures["count_error"] == [1, 2]
+
+
+def chain_run(cnt_delays, count=12, vdd=1.2):
+    """Clearing and 32 windows; after each counted CLKD edge, CNT0 moves by the given delay."""
+    time = np.arange(0, 90e-9, 10e-12)
+    clkd_rises = [1e-9 + 2e-9 * k for k in range(40)]
+    windows = [rise + 0.3e-9 for rise in clkd_rises[2:38]]
+    waves = {"time": time, "v(xch.en)": pulses(time, windows, [200e-12] * 36),
+             "v(xch.tap)": tap(time, [15e-9 + 2.5e-9 * k for k in range(count)], 40e-12),
+             "v(clkd)": pulses(time, clkd_rises, [1e-9] * 40) * vdd / VRAIL}
+    counted = clkd_rises[6:38]
+    toggles = [rise + cnt_delays[index % len(cnt_delays)] for index, rise in enumerate(counted)]
+    level = np.zeros_like(time)
+    for moment in toggles:
+        level = np.where(time >= moment, 1 - level, level)
+    waves["v(cnt0)"] = level * vdd
+    for bit in (1, 2, 3):
+        waves[f"v(cnt{bit})"] = np.zeros_like(time)
+    return waves
+
+
+def reference_chain(count, span=32 * 200e-12):
+    time = np.arange(0, 22e-9, 10e-12)
+    starts = [3e-9, 5e-9, 7e-9, 9e-9, 11e-9]
+    return {"time": time, "v(xch.en)": pulses(time, starts, [200e-12] * 4 + [span + 50e-12]),
+            "v(xch.tap)": tap(time, [11.1e-9 + span * k / count for k in range(count)], 40e-12)}
+
+
+def test_chain_errors_and_delays():
+    print("accumulated 13 against 12 edges and a reference of 11; CNT delays 0.5 to 1.4 ns")
+    figures = counting.chain_figures(chain_run([0.5e-9, 1.4e-9, 0.9e-9]), reference_chain(11), 13, 32)
+    assert figures["tap_edges"] == 12
+    assert figures["reference_count"] == 11
+    assert figures["count_error"] == 2
+    assert figures["readout_error"] == 1
+    assert figures["clkd_cnt_min_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["clkd_cnt_max_ns"] == pytest.approx(1.4, abs=0.02)
+
+
+def test_chain_delays_in_the_other_order():
+    figures = counting.chain_figures(chain_run([1.4e-9, 0.9e-9, 0.5e-9]), reference_chain(12), 12, 32)
+    assert figures["count_error"] == 0
+    assert figures["clkd_cnt_min_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["clkd_cnt_max_ns"] == pytest.approx(1.4, abs=0.02)
+
+
+def test_chain_without_cnt_movement_fails():
+    waves = chain_run([0.5e-9])
+    waves["v(cnt0)"] = np.zeros_like(waves["time"])
+    with pytest.raises(counting.WaveError):
+        counting.chain_figures(waves, reference_chain(11), 12, 32)
+
+
+def test_chain_log_reading():
+    import chain
+    log = "noise\nreported_valid = 1.000000e+00\nreported_count = 2.300000e+01\n"
+    assert chain.reported(log, "reported_count") == 23
+    assert chain.reported(log, "reported_valid") == 1
+    with pytest.raises(counting.WaveError):
+        chain.reported("reported_count = 5\nreported_count = 6\n", "reported_count")
+    with pytest.raises(counting.WaveError):
+        chain.reported("nothing here\n", "reported_count")
