@@ -4,10 +4,12 @@ chain: whole channel with the sequencer, clearing windows and one 32-window burs
 .include $ROOT/benches/sequencer_cosim.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"] delay=10p
 
-* supplies
-VQ VDDQ 0 {vdd}
-VR VRAIL 0 {vrail}
-VB VDDB 0 {vdd}
+* supplies, ramped from 0 V
+* The operating point failed at ss_cold, 0.90 V, so the run starts from 0 V
+* with uic; the sequencer's reset and the clearing windows come after the ramp.
+VQ VDDQ 0 pwl(0 0 2n {vdd})
+VR VRAIL 0 pwl(0 0 2n {vrail})
+VB VDDB 0 pwl(0 0 2n {vdd})
 
 * clock, reset, start and trim
 * Trim code 3: narrower windows do not reach the ring at VRAIL 0.90 V.
@@ -36,7 +38,7 @@ XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB WIN WINB WIN WINB
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 160n
+tran 10p 160n uic
 wrdata chain_gated v(xch.en) v(xch.tap) v(CLKD) v(CNT0) v(CNT1) v(CNT2) v(CNT3)
 
 * read the count held after the count_valid pulse

@@ -3,10 +3,12 @@ chain reference: the same channel from the cleared ring, one continuous window
 .include $ROOT/cells/channel.spice
 .param tlong=6.4n
 
-* supplies
-VQ VDDQ 0 {vdd}
-VR VRAIL 0 {vrail}
-VB VDDB 0 {vdd}
+* supplies, ramped from 0 V
+* The operating point failed at ss_cold, 0.90 V, so the run starts from 0 V
+* with uic; the sequencer's reset and the clearing windows come after the ramp.
+VQ VDDQ 0 pwl(0 0 2n {vdd})
+VR VRAIL 0 pwl(0 0 2n {vrail})
+VB VDDB 0 pwl(0 0 2n {vdd})
 
 * quiet-domain pins held still
 XCLK CLK 0 VDDB 0 sg13g2_buf_1
@@ -23,8 +25,10 @@ XT1 TRIM1 0 VDDB 0 sg13g2_buf_1
 XT0 TRIM0 t0src VDDB 0 sg13g2_buf_1
 
 * four clearing windows with RUN low, then one window of 32 measured widths
-VWIN winsrc 0 pwl(0 0 3n 0 3.03n {vdd} 3.23n {vdd} 3.26n 0 5n 0 5.03n {vdd} 5.23n {vdd} 5.26n 0
-+ 7n 0 7.03n {vdd} 7.23n {vdd} 7.26n 0 9n 0 9.03n {vdd} 9.23n {vdd} 9.26n 0
+* The clearing windows are 500 ps wide, because 200 ps ones do not reach the
+* ring at VRAIL 0.90 V and ss_cold.
+VWIN winsrc 0 pwl(0 0 3n 0 3.03n {vdd} 3.53n {vdd} 3.56n 0 5n 0 5.03n {vdd} 5.53n {vdd} 5.56n 0
++ 7n 0 7.03n {vdd} 7.53n {vdd} 7.56n 0 9n 0 9.03n {vdd} 9.53n {vdd} 9.56n 0
 + 11n 0 11.03n {vdd} {11.03n+tlong} {vdd} {11.06n+tlong} 0)
 XWS WS winsrc VDDB 0 sg13g2_buf_1
 XWSB WSB winsrc VDDB 0 sg13g2_inv_1
@@ -40,6 +44,6 @@ XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB WIN WINB WS WSB
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 22n
+tran 10p 22n uic
 wrdata chain_reference v(xch.en) v(xch.tap)
 .endc

@@ -161,11 +161,16 @@ def chain_figures(gated, reference, accumulated, counted):
     channel = renamed(gated)
     width, edges = gated_count(channel, counted)
     reference_total = reference_count(renamed(reference), counted * width)
+    figures = {"window_ps": width * 1e12, "accumulated": accumulated, "tap_edges": edges, "reference_count": reference_total,
+               "count_error": abs(accumulated - reference_total), "readout_error": abs(accumulated - edges)}
     found = windows(channel["time"], channel["v(en)"])
-    earliest, latest = clkd_to_cnt(gated, found[CLEARING_WINDOWS][0] - 1e-9, found[-1][1] + 4e-9)
-    return {"window_ps": width * 1e12, "accumulated": accumulated, "tap_edges": edges, "reference_count": reference_total,
-            "count_error": abs(accumulated - reference_total), "readout_error": abs(accumulated - edges),
-            "clkd_cnt_min_ns": earliest * 1e9, "clkd_cnt_max_ns": latest * 1e9}
+    try:
+        earliest, latest = clkd_to_cnt(gated, found[CLEARING_WINDOWS][0] - 1e-9, found[-1][1] + 4e-9)
+    except WaveError as error:
+        # A burst that counted nothing has no CLKD-to-CNT delay to give
+        print(f"counting: no CLKD-to-CNT delays: {error}", file=sys.stderr)
+        return figures
+    return figures | {"clkd_cnt_min_ns": earliest * 1e9, "clkd_cnt_max_ns": latest * 1e9}
 
 
 def after(waves, start):

@@ -9,10 +9,11 @@ hold: counter and ring through a 1 us hold
 VQ VDDQ 0 {vdd}
 VR VRAIL 0 {vsearch > 0 ? vsearch : vrail}
 
-* window clock
-* The clock keeps running through the hold; ARM is low there, so no window opens.
+* window clock, stopped through the hold as CKE stops it
 VCK ck 0 pulse(0 {vdd} 1n 30p 30p 970p 2n)
-XCK CLKD ck VDDQ 0 sg13g2_buf_4
+VCKE ckesrc 0 pwl(0 {vdd} 26.5n {vdd} 26.53n 0 {26.5n+gap} 0 {26.53n+gap} {vdd})
+XCKG ckgated ck ckesrc VDDQ 0 sg13g2_and2_1
+XCK CLKD ckgated VDDQ 0 sg13g2_buf_4
 
 * arm, trim and run from standard cells
 VARM armsrc 0 pwl(0 0 2.5n 0 2.53n {vdd} 26.5n {vdd} 26.53n {mode == 1 ? 0 : vdd}

@@ -1,16 +1,17 @@
 * trim search at 1.11 V
 * Needs the parameters trim and vsearch, and windows that open from 3 ns on;
-* the widest code ends near 8.1 ns at tt, so each trial runs to 10 ns. The
-* state lives in shell variables because every tran starts a new plot, and a
-* code whose window never reaches the ring keeps a trial error of 200 ps.
+* the second window of the widest code ends near 6.2 ns at ss_cold, so each
+* trial runs to 7 ns. The state lives in shell variables because every tran
+* starts a new plot, and a code whose window never reaches the ring keeps a
+* trial error of 200 ps.
 set best = 0
 set besterror = 1
 foreach code 0 1 2 3
   alterparam trim = $code
   reset
-  tran 10p 10n
+  tran 10p 7n
   let trialwidth = 0
-  meas tran trialwidth trig v(EN) val=0.555 rise=3 targ v(EN) val=0.555 fall=3
+  meas tran trialwidth trig v(EN) val=0.555 rise=2 targ v(EN) val=0.555 fall=2
   let trialerror = abs(trialwidth - 200e-12)
   let previous = $besterror
   if trialerror < previous

@@ -226,11 +226,15 @@ def test_chain_delays_in_the_other_order():
     assert figures["clkd_cnt_max_ns"] == pytest.approx(1.4, abs=0.02)
 
 
-def test_chain_without_cnt_movement_fails():
-    waves = chain_run([0.5e-9])
+def test_chain_without_cnt_movement_gives_no_delays():
+    waves = chain_run([0.5e-9], count=0)
     waves["v(cnt0)"] = np.zeros_like(waves["time"])
     with pytest.raises(counting.WaveError):
-        counting.chain_figures(waves, reference_chain(11), 12, 32)
+        counting.clkd_to_cnt(waves, 0, 90e-9)
+    figures = counting.chain_figures(waves, reference_chain(3), 0, 32)
+    assert figures["readout_error"] == 0
+    assert figures["count_error"] == 3
+    assert "clkd_cnt_min_ns" not in figures
 
 
 def test_chain_log_reading():

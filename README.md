@@ -24,7 +24,37 @@ and estimated wire loads, no layout yet), simulated in ngspice 45 by
 Each row is measured at tt (27 C), ss_cold (-20 C, VDDQ 1.08 V) and ff_hot
 (100 C, VDDQ 1.32 V) unless it says otherwise.
 
-@RESULTS@
+Figures are given as VRAIL 0.90 V / 1.32 V where a row has both rail ends.
+"none" means no window reached the ring, so the row has no value there.
+
+| Row (figure) | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| gated_count_match (match.count_error) | at most 2 toggles | 0 / 1 | none / 1 | 1 / 0 | open at ss_cold, 0.90 V |
+| count_match_mismatch (match.within_2), ss_cold, 0.90 V, 30 samples | at least 0.96 | | 1 of 30 met, 26 opened no window | | open |
+| count_monotonic (steps.min_rise_counts), tt | at least 1 count | -55 | | | open: 0.90 V has no clean window; 0.96 to 1.32 V rise 10, 12, 14, 16, 18, 20, 21 |
+| window_width (window.width_ps) | 150 to 250 ps | 32 / 219 | none / 194 | 186 / 190 | open at 0.90 V |
+| window_edges (window.edge_ps) | at most 30 ps | none / 25.6 | none / 27.8 | 43.7 / 24.6 | open at 0.90 V |
+| window_width_high_rail (own row, window.width_ps at 1.32 V) | 150 to 250 ps | 219 | 194 | 190 | met |
+| power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 123.6 (VDDQ 39.5, VRAIL 84.1) | | | met |
+| function_typical (chain.count_error), tt | at most 2 toggles | 0 / 0 | | | met |
+| function_readout (chain.readout_error) | 0 counts | 0 / 0 | @SSCHAIN@ / 0 | 0 / 0 | @READOUT@ |
+| startup (startup.count_error), both supply orders | at most 2 toggles | 0, 0 | 0, 0 | 0, 0 | met |
+| sequencer_bench (seq_bench.failures) | 0 | 0 (273 checks) | | | met |
+| sequencer_reset (seq_bench.reset_unknown_bits) | 0 | 0 | | | met |
+| delay_step (own row, delay_line.step_min_ps) | at least 1 ps | 42.3 | 59.1 | 24.1 | met |
+| delay_range (own row, delay_line.range_ps) | at least 1000 ps | 1485 | 2547 | 1024 | met |
+| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | 0 | windows split at 0.90 V, no value | 0 | printed only |
+| model_voltage_error, model_agreement, insensitive_range | | | | | open: the model is not built |
+| flow_clock, flow_setup_slack, flow_hold_slack, flow_route_violations | | | | | open: the flow is not built |
+
+The chain bench also prints the CLKD-to-CNT delays that the sequencer's
+constraints will take: 0.04 to 1.14 ns at tt, 0.07 to 1.91 ns at ss_cold and
+0.08 to 1.95 ns at ff_hot (earliest first change to latest last change of CNT
+after a capturing CLKD edge). At ss_cold and ff_hot, 0.90 V, the latest change
+comes later than the 1.8 ns that the plan budgets, so the capture filter is
+relied on there. The free-running ring measured 1.34 GHz at tt, 1.2 V (scratch
+run with a standard-cell driver), below the plan's 2.1 to 2.4 GHz; the design
+note "Ring slower than planned" gives the reason.
 
 ## Using it
 
@@ -67,7 +97,23 @@ The design notes in `doc/notes/` record each failure met on the way, and
 
 ## Benches and CPU time
 
-@CPU@
+Each bench is a plain ngspice deck in `benches/` with a post script
+(`benches/counting.py`) where it counts toggles, except `chain`, which is a
+command (`benches/chain.py`) because a compiled sequencer runs once a process,
+and `seq_bench`, which runs the Icarus testbench. The CPU times below are from
+the CI run named above (one ngspice thread a run).
+
+| Bench | Runs | CPU a run | CPU in all |
+|---|---|---|---|
+| match (6 corner points and 30 mismatch samples) | 36 | 2.6 min | 92 min |
+| chain | 6 | 6.5 min | 39 min |
+| hold (1 us hold, clock stopped in the hold) | 3 | @HOLD@ | @HOLDALL@ |
+| startup | 3 | 6.5 min | 19 min |
+| steps | 1 | 17 min | 17 min |
+| delay_line | 3 | 3.0 min | 9 min |
+| power | 1 | 3.8 min | 4 min |
+| window | 6 | 0.3 min | 1.5 min |
+| whole `signoff run` | | | @TOTAL@ CPU-min, @WALL@ min on 8 cores |
 
 ## Still open
 
