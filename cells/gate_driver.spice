@@ -3,6 +3,8 @@
 .subckt gate_driver IN EN ENB VRAIL VSS
 
 * input buffer
+* Strong enough that a 200 ps window still swings fully at c1 and c2 at
+* VRAIL 0.90 V; at half this size it died here.
 XMc1p c1 IN VRAIL VRAIL sg13_lv_pmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 XMc1n c1 IN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMc2p c2 c1 VRAIL VRAIL sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u

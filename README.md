@@ -20,7 +20,7 @@ CLK --> delay_line --CLKD--> one_shot --WIN--> level_shifter --> gate_driver --E
 
 Every figure below comes from the schematic (transistors with junction areas
 and estimated wire loads, no layout yet), simulated in ngspice 45 by
-`signoff run signoff/droop_probe.toml` (the run of @RUNDATE@, @RUNTIME@ on 8 cores).
+`signoff run signoff/droop_probe.toml` (the CI run of 2026-12-23 on a clean clone, 24 minutes on 8 cores).
 Each row is measured at tt (27 C), ss_cold (-20 C, VDDQ 1.08 V) and ff_hot
 (100 C, VDDQ 1.32 V) unless it says otherwise.
 
@@ -37,7 +37,7 @@ Figures are given as VRAIL 0.90 V / 1.32 V where a row has both rail ends.
 | window_width_high_rail (own row, window.width_ps at 1.32 V) | 150 to 250 ps | 219 | 194 | 190 | met |
 | power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 123.6 (VDDQ 39.5, VRAIL 84.1) | | | met |
 | function_typical (chain.count_error), tt | at most 2 toggles | 0 / 0 | | | met |
-| function_readout (chain.readout_error) | 0 counts | 0 / 0 | @SSCHAIN@ / 0 | 0 / 0 | @READOUT@ |
+| function_readout (chain.readout_error) | 0 counts | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | startup (startup.count_error), both supply orders | at most 2 toggles | 0, 0 | 0, 0 | 0, 0 | met |
 | sequencer_bench (seq_bench.failures) | 0 | 0 (273 checks) | | | met |
 | sequencer_reset (seq_bench.reset_unknown_bits) | 0 | 0 | | | met |
@@ -48,11 +48,14 @@ Figures are given as VRAIL 0.90 V / 1.32 V where a row has both rail ends.
 | flow_clock, flow_setup_slack, flow_hold_slack, flow_route_violations | | | | | open: the flow is not built |
 
 The chain bench also prints the CLKD-to-CNT delays that the sequencer's
-constraints will take: 0.04 to 1.14 ns at tt, 0.07 to 1.91 ns at ss_cold and
-0.08 to 1.95 ns at ff_hot (earliest first change to latest last change of CNT
-after a capturing CLKD edge). At ss_cold and ff_hot, 0.90 V, the latest change
-comes later than the 1.8 ns that the plan budgets, so the capture filter is
-relied on there. The free-running ring measured 1.34 GHz at tt, 1.2 V (scratch
+constraints will take: 0.04 to 1.59 ns at tt, 1.28 to 1.85 ns at ss_cold
+(1.32 V) and 0.03 to 1.83 ns at ff_hot (earliest first change to latest last
+change of CNT after a capturing CLKD edge). At ss_cold, 1.32 V, and ff_hot,
+0.90 V, the latest change comes after the 1.8 ns that the plan budgets, so the
+capture filter is relied on there. At ss_cold, 0.90 V, the chain's burst counted
+no toggle against 3 in the continuous reference: the readout is exact (0 read
+for 0 ring edges), but the windows there are too weak to move the ring, which
+is the open window fault again. The free-running ring measured 1.34 GHz at tt, 1.2 V (scratch
 run with a standard-cell driver), below the plan's 2.1 to 2.4 GHz; the design
 note "Ring slower than planned" gives the reason.
 
@@ -70,7 +73,7 @@ continuous reference and the window at the ring's gates:
     make rtl && signoff sim signoff/droop_probe.toml chain --corner tt
 
 Run the tests (the counting code's unit tests, the sequencer's Icarus bench and
-the whole sign-off, which takes about @WALL@ minutes on 8 cores):
+the whole sign-off, which takes about 25 minutes on 8 cores):
 
     make test
 
@@ -105,15 +108,15 @@ the CI run named above (one ngspice thread a run).
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| match (6 corner points and 30 mismatch samples) | 36 | 2.6 min | 92 min |
-| chain | 6 | 6.5 min | 39 min |
-| hold (1 us hold, clock stopped in the hold) | 3 | @HOLD@ | @HOLDALL@ |
-| startup | 3 | 6.5 min | 19 min |
-| steps | 1 | 17 min | 17 min |
-| delay_line | 3 | 3.0 min | 9 min |
-| power | 1 | 3.8 min | 4 min |
+| match (6 corner points and 30 mismatch samples) | 36 | 2.4 min | 86 min |
+| chain | 6 | 5.7 min | 34 min |
+| hold (1 us hold, clock stopped in the hold) | 3 | 2.7 min | 8 min |
+| startup | 3 | 5.6 min | 17 min |
+| steps | 1 | 16 min | 16 min |
+| delay_line | 3 | 2.6 min | 8 min |
+| power | 1 | 3.1 min | 3 min |
 | window | 6 | 0.3 min | 1.5 min |
-| whole `signoff run` | | | @TOTAL@ CPU-min, @WALL@ min on 8 cores |
+| whole `signoff run` | | | 174 CPU-min, 24 min on 8 cores |
 
 ## Still open
 
