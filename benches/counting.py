@@ -8,6 +8,9 @@ import numpy as np
 
 CLEARING_WINDOWS = 4
 ALLOWED_ERROR = 2
+FIRST_STEP = 0.90
+STEP = 0.06
+STEPS = 8
 
 
 class WaveError(Exception):
@@ -120,12 +123,17 @@ def hold_figures(short, long, counted=16, modulus=16):
             "short_count": short_edges}
 
 
-def steps_figures(runs, counted=64, first=0.90, step=0.06):
+def step_volts(index):
+    """The rail of one step as the steps bench names its file."""
+    return f"{FIRST_STEP + STEP * index:.2f}"
+
+
+def steps_figures(runs, counted=64):
     """Counts and windows at each rail step, and the smallest rise between neighbouring steps."""
     figures, counts = {}, []
     for index, waves in enumerate(runs):
         width, total = gated_count(waves, counted)
-        label = f"{first + step * index:.2f}".replace(".", "p")
+        label = step_volts(index).replace(".", "p")
         figures[f"count_{label}"] = total
         figures[f"width_{label}_ps"] = width * 1e12
         counts.append(total)
@@ -207,7 +215,7 @@ def main(argv):
     if bench == "match":
         print_figures(match_figures(read_waves(folder / "match_gated"), read_waves(folder / "match_reference")))
     elif bench == "steps":
-        print_figures(steps_figures([read_waves(folder / f"steps_{0.90 + 0.06 * index:.2f}") for index in range(8)]))
+        print_figures(steps_figures([read_waves(folder / f"steps_{step_volts(index)}") for index in range(STEPS)]))
     elif bench == "startup":
         columns = ("v(xch.en)", "v(xch.tap)")
         orders = {"quiet_first": read_waves(folder / "startup_quiet_first", columns),
