@@ -2,71 +2,49 @@
 # chain bench: the sequencer's burst against the continuous reference
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import counting
+from decks import deck, reported, simulate, trim_code
 
-ROOT = Path(__file__).resolve().parents[1]
-COUNTED_WINDOWS = 32
-
-
-def deck(template, folder, extra=""):
-    """A runnable deck: title, the corner's header, the cells, then the template's body."""
-    lines = (ROOT / "benches" / template).read_text().split("\n")
-    vvp = folder / "sequencer_cosim.vvp"
-    if not vvp.exists():
-        # ngspice lowers the case of sim_args, so the model is reached through a link here
-        vvp.symlink_to(ROOT / "build" / "sequencer_cosim.vvp")
-    body = "\n".join(lines[1:]).replace("$ROOT/build/sequencer_cosim.vvp", "./sequencer_cosim.vvp")
-    body = body.replace("$ROOT", str(ROOT))
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                      f".include {cells}",
-                      body, extra, ".end", ""])
-    path = folder / template
-    path.write_text(text)
-    return path
+# burst length and forced ring state of each case
+CASES = {
+    "first_burst": {"windows": 32, "forced": ""},
+    # Every held ring node starts at the rail, so all three stages hold an edge
+    "second_burst": {"windows": 16, "forced": ".ic v(xch.xring.h0)={vrail} v(xch.xring.h1)={vrail} v(xch.xring.h2)={vrail}"
+                                              " v(xch.xring.x0)={vrail} v(xch.xring.x1)={vrail} v(xch.xring.x2)={vrail}"},
+}
 
 
-def simulate(path):
-    print(f"running {path.name}", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    bad = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
-    if done.returncode != 0 or bad:
-        raise counting.WaveError(f"{path.name} failed: {bad[:2] or done.returncode}")
-    return log
-
-
-def reported(log, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
-    if len(found) != 1:
-        raise counting.WaveError(f"the gated run printed {name} {len(found)} times")
-    return int(round(float(found[0])))
-
-
-def main():
+def main(argv):
+    case = argv[1] if len(argv) > 1 else "first_burst"
+    if case not in CASES:
+        raise counting.WaveError(f"no chain case {case}")
+    windows, forced = CASES[case]["windows"], CASES[case]["forced"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    log = simulate(deck("chain_gated.sp", folder))
+
+    code = trim_code(folder)
+    print(f"trim_code = {code}")
+    log = simulate(deck("chain_gated.sp", folder, f".param trim={code} burst={windows}\n{forced}"))
     if reported(log, "reported_valid") != 1:
         raise counting.WaveError("the sequencer never reported a count")
     columns = ("v(xch.en)", "v(xch.tap)", "v(clkd)", "v(cnt0)", "v(cnt1)", "v(cnt2)", "v(cnt3)")
     gated = counting.read_waves(folder / "chain_gated", columns)
-    width, _ = counting.gated_count(counting.renamed(gated), COUNTED_WINDOWS)
-    simulate(deck("chain_reference.sp", folder, f".param tlong={COUNTED_WINDOWS * width + 50e-12:.6g}"))
+    if forced:
+        print(f"edges_at_start = {counting.held_edges(counting.read_waves(folder / 'chain_held', counting.HELD_NODES))}")
+
+    width, _ = counting.gated_count(counting.renamed(gated), windows)
+    simulate(deck("chain_reference.sp", folder, f".param tlong={windows * width + 50e-12:.6g}"))
     reference = counting.read_waves(folder / "chain_reference", ("v(xch.en)", "v(xch.tap)"))
-    figures = counting.chain_figures(gated, reference, reported(log, "reported_count"), COUNTED_WINDOWS)
+    figures = counting.chain_figures(gated, reference, int(reported(log, "reported_count")), windows)
     counting.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (counting.WaveError, KeyError) as error:
         print(f"chain: {error}", file=sys.stderr)
         sys.exit(1)

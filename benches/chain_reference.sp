@@ -24,19 +24,22 @@ VT0 t0src 0 {vdd}
 XT1 TRIM1 0 VDDB 0 sg13g2_buf_1
 XT0 TRIM0 t0src VDDB 0 sg13g2_buf_1
 
-* four clearing windows with RUN low, then one window of 32 measured widths
+* four clearing windows with RUN low, then one long window
+* The window enters the start shifter while the stop shifter's input stays low.
 * The clearing windows are 500 ps wide, because 200 ps ones do not reach the
 * ring at VRAIL 0.90 V and ss_cold.
 VWIN winsrc 0 pwl(0 0 3n 0 3.03n {vdd} 3.53n {vdd} 3.56n 0 5n 0 5.03n {vdd} 5.53n {vdd} 5.56n 0
 + 7n 0 7.03n {vdd} 7.53n {vdd} 7.56n 0 9n 0 9.03n {vdd} 9.53n {vdd} 9.56n 0
 + 11n 0 11.03n {vdd} {11.03n+tlong} {vdd} {11.06n+tlong} 0)
-XWS WS winsrc VDDB 0 sg13g2_buf_1
-XWSB WSB winsrc VDDB 0 sg13g2_inv_1
+XSI SI winsrc VDDB 0 sg13g2_buf_1
+XSIB SIB winsrc VDDB 0 sg13g2_inv_1
+XPI PI 0 VDDB 0 sg13g2_buf_1
+XPIB PIB 0 VDDB 0 sg13g2_inv_1
 VRUN runsrc 0 pwl(0 0 10n 0 10.03n {vdd})
 XRQ RUNQ runsrc VDDB 0 sg13g2_buf_1
 XRQB RUNQB runsrc VDDB 0 sg13g2_inv_1
 
-XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB WIN WINB WS WSB
+XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB S SB P PB SI SIB PI PIB
 + CLKD CNT3 CNT2 CNT1 CNT0 VDDQ VRAIL 0 channel
 
 .save v(xch.en) v(xch.tap)

@@ -11,6 +11,11 @@ ALLOWED_ERROR = 2
 FIRST_STEP = 0.90
 STEP = 0.06
 STEPS = 8
+HELD_NODES = ("v(xch.en)", "v(xch.xring.h0)", "v(xch.xring.h1)", "v(xch.xring.h2)")
+# A reference window may end this much before its span; the match bench's own row holds it to 3 ps
+SHORT_REFERENCE = 5e-12
+# The start-up benches' supplies settle before this
+STARTUP_START = 45e-9
 
 
 class WaveError(Exception):
@@ -89,10 +94,16 @@ def reference_count(waves, span):
     if len(found) != CLEARING_WINDOWS + 1:
         raise WaveError(f"reference run has {len(found)} windows, expected {CLEARING_WINDOWS + 1}")
     start, end = found[-1]
-    if end - start < span:
+    if end - start < span - SHORT_REFERENCE:
         raise WaveError(f"reference window is {(end - start) * 1e9:.3f} ns, shorter than {span * 1e9:.3f} ns")
     edges = tap_edges(waves)
     return int(np.sum((edges > start) & (edges <= start + span)))
+
+
+def reference_width(waves):
+    """Width of the long window that follows the clearing ones, at half the enable's swing."""
+    start, end = windows(waves["time"], waves["v(en)"])[-1]
+    return end - start
 
 
 def match_figures(gated, reference, counted=64):
@@ -101,7 +112,34 @@ def match_figures(gated, reference, counted=64):
     reference_total = reference_count(reference, counted * width)
     error = abs(gated_total - reference_total)
     return {"window_ps": width * 1e12, "gated_count": gated_total, "reference_count": reference_total,
-            "count_error": error, "within_2": int(error <= ALLOWED_ERROR)}
+            "count_error": error, "within_2": int(error <= ALLOWED_ERROR),
+            "reference_error_ps": (reference_width(reference) - counted * width) * 1e12}
+
+
+def rail_step_figures(moving, low, high, counted=32):
+    """Count error of windows whose rail moves in the holds, against static runs at each rail."""
+    _, moving_total = gated_count(moving, counted)
+    _, low_total = gated_count(low, counted // 2)
+    _, high_total = gated_count(high, counted // 2)
+    return {"moving_count": moving_total, "low_count": low_total, "high_count": high_total,
+            "count_error": abs(moving_total - low_total - high_total)}
+
+
+def held_edges(waves):
+    """Edges held in the ring just before its first window: stages whose held output equals their input."""
+    time, enable = waves["time"], waves["v(xch.en)"]
+    top = max(np.max(waves[name]) for name in HELD_NODES[1:])
+    opening = crossings(time, enable, 0.5 * top, True)
+    if not len(opening):
+        raise WaveError("no window reaches the ring")
+    before = np.nonzero(time < opening[0] - 20e-12)[0]
+    if not len(before):
+        raise WaveError("the first window opens at the start of the run")
+    levels = [waves[name][before[-1]] for name in HELD_NODES[1:]]
+    if any(0.2 * top < level < 0.8 * top for level in levels):
+        raise WaveError(f"a held ring node sits mid-rail before the first window: {levels}")
+    states = [level > 0.5 * top for level in levels]
+    return sum(states[stage] == states[stage - 1] for stage in range(3))
 
 
 def counter_value(waves, bits=4):
@@ -187,7 +225,7 @@ def after(waves, start):
     return {name: value[keep] for name, value in waves.items()}
 
 
-def startup_figures(orders, reference, counted=16, start=45e-9):
+def startup_figures(orders, reference, counted=16, start=STARTUP_START):
     """Count error of the first burst after each supply order, against one continuous reference."""
     reference = after(renamed(reference), start)
     figures = {}
@@ -214,13 +252,10 @@ def main(argv):
     print(f"counting {bench} in {folder}", file=sys.stderr)
     if bench == "match":
         print_figures(match_figures(read_waves(folder / "match_gated"), read_waves(folder / "match_reference")))
+    elif bench == "rail_step":
+        print_figures(rail_step_figures(*[read_waves(folder / f"rail_step_{run}") for run in ("moving", "low", "high")]))
     elif bench == "steps":
         print_figures(steps_figures([read_waves(folder / f"steps_{step_volts(index)}") for index in range(STEPS)]))
-    elif bench == "startup":
-        columns = ("v(xch.en)", "v(xch.tap)")
-        orders = {"quiet_first": read_waves(folder / "startup_quiet_first", columns),
-                  "rail_first": read_waves(folder / "startup_rail_first", columns)}
-        print_figures(startup_figures(orders, read_waves(folder / "startup_reference", columns)))
     elif bench == "hold":
         columns = ("v(en)", "v(tap)", "v(q0)", "v(q1)", "v(q2)", "v(q3)")
         print_figures(hold_figures(read_waves(folder / "hold_short", columns), read_waves(folder / "hold_long", columns)))

@@ -28,10 +28,11 @@ XRQ RUNQ runsrc VDDQ 0 sg13g2_buf_1
 XRQB RUNQB runsrc VDDQ 0 sg13g2_inv_1
 
 * window path, ring and counter
-XOS CLKD ARM TRIM1 TRIM0 WIN WINB VDDQ 0 one_shot
-XLSW WIN WINB WR VRAIL 0 level_shifter
+XOS CLKD ARM TRIM1 TRIM0 S SB P PB VDDQ 0 one_shot
+XLSS S SB SR VRAIL 0 level_shifter
+XLSP P PB PR VRAIL 0 level_shifter
 XLSR RUNQ RUNQB RUNR VRAIL 0 level_shifter
-XDRV WR EN ENB VRAIL 0 gate_driver
+XDRV SR PR EN ENB VRAIL 0 gate_driver
 XRING EN ENB RUNR TAP VRAIL 0 gated_ring
 XCNT TAP Q3 Q2 Q1 Q0 VRAIL 0 tspc_counter
 

@@ -1,12 +1,11 @@
-startup: first 16-window burst after both supplies ramp from 0 V
+startup: first 16-window burst after both supplies ramp from 0 V, in either order
 
 .include $ROOT/cells/channel.spice
 
-* run modes: 0 VDDQ first, 1 VRAIL first, 2 continuous reference
-.param mode=0 tlong=3.2n
+* run modes: 0 VDDQ first, 1 VRAIL first
+.param mode=0 trim=0
 .param quietstart={mode == 1 ? 20n : 0}
 .param railstart={mode == 1 ? 0 : 20n}
-.param longlevel={mode == 2 ? vdd : 0}
 
 * supplies from 0 V, 20 ns ramps, one after the other
 VQ VDDQ 0 pwl(0 0 {quietstart} 0 {quietstart+20n} {vdd})
@@ -19,36 +18,31 @@ XCLK CLK clksrc VDDB 0 sg13g2_buf_4
 VCKE ckesrc 0 pwl(0 0 42.5n 0 42.53n {vdd})
 XCKE CKE ckesrc VDDB 0 sg13g2_buf_1
 
-* delay code 0, trim code 3
-* Narrower windows do not reach the ring at VRAIL 0.90 V.
+* delay code 0 and the corner's trim code
 XPOL POL 0 VDDB 0 sg13g2_buf_1
 XD4 D4 0 VDDB 0 sg13g2_buf_1
 XD3 D3 0 VDDB 0 sg13g2_buf_1
 XD2 D2 0 VDDB 0 sg13g2_buf_1
 XD1 D1 0 VDDB 0 sg13g2_buf_1
 XD0 D0 0 VDDB 0 sg13g2_buf_1
-XT1 TRIM1 VDDB VDDB 0 sg13g2_buf_1
-XT0 TRIM0 VDDB VDDB 0 sg13g2_buf_1
+VT1 t1src 0 {vdd*floor(trim/2)}
+VT0 t0src 0 {vdd*(trim-2*floor(trim/2))}
+XT1 TRIM1 t1src VDDB 0 sg13g2_buf_1
+XT0 TRIM0 t0src VDDB 0 sg13g2_buf_1
 
 * ARM from a falling-edge flop of CLKD, as the sequencer makes it
 * Four clearing windows with RUN low, then 16 counted windows.
-VARM armsrc 0 pwl(0 0 48n 0 48.03n {vdd} {mode == 2 ? 56n : 88n} {vdd} {mode == 2 ? 56.03n : 88.03n} 0)
+VARM armsrc 0 pwl(0 0 48n 0 48.03n {vdd} 88n {vdd} 88.03n 0)
 XCKN CLKDN CLKD VDDB 0 sg13g2_inv_1
 XARM ARM ARMN CLKDN armsrc VDDB VDDB 0 sg13g2_dfrbp_1
 VRUN runsrc 0 pwl(0 0 57.5n 0 57.53n {vdd})
 XRQ RUNQ runsrc VDDB 0 sg13g2_buf_1
 XRQB RUNQB runsrc VDDB 0 sg13g2_inv_1
 
-* reference window through the same two cells as the gated ones
-VLONG longsrc 0 pwl(0 0 59n 0 59.03n {longlevel} {59.03n+tlong} {longlevel} {59.06n+tlong} 0)
-XLONG LONG longsrc VDDB 0 sg13g2_buf_1
-XWS WS WIN LONG VDDB 0 sg13g2_or2_1
-XWSB WSB WIN LONG VDDB 0 sg13g2_nor2_1
-
-XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB WIN WINB WS WSB
+XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB S SB P PB S SB P PB
 + CLKD CNT3 CNT2 CNT1 CNT0 VDDQ VRAIL 0 channel
 
-.save v(xch.en) v(xch.tap) v(VRAIL)
+.save v(xch.en) v(xch.tap)
 
 .control
 set wr_singlescale
@@ -61,11 +55,4 @@ alterparam mode = 1
 reset
 tran 10p 92n uic
 wrdata startup_rail_first v(xch.en) v(xch.tap)
-
-* continuous reference, long enough for 16 windows of trim code 3 at ss_cold
-alterparam mode = 2
-alterparam tlong = 7.5n
-reset
-tran 10p 69n uic
-wrdata startup_reference v(xch.en) v(xch.tap)
 .endc

@@ -35,6 +35,16 @@ def write(path, time, enable, output):
     return path
 
 
+def windows_run(folder, counted, count, width=200e-12):
+    """Four clearing windows, then counted windows and count TAP edges, written and read back."""
+    folder.mkdir()
+    time = np.arange(0, 12e-9 + 2e-9 * counted, STEP)
+    starts = [3e-9 + 2e-9 * k for k in range(4)] + [11e-9 + 2e-9 * k for k in range(counted)]
+    enable = pulses(time, starts, [width] * len(starts))
+    rises = [11.05e-9 + 2e-9 * counted * k / max(count, 1) for k in range(count)]
+    return counting.read_waves(write(folder / "run", time, enable, tap(time, rises, 40e-12)))
+
+
 def gated_run(tmp_path, width, count):
     time = np.arange(0, 140e-9, STEP)
     starts = [3e-9 + 2e-9 * k for k in range(4)] + [11e-9 + 2e-9 * k for k in range(64)]
@@ -43,11 +53,11 @@ def gated_run(tmp_path, width, count):
     return counting.read_waves(write(tmp_path / "match_gated", time, enable, tap(time, rises)))
 
 
-def reference_run(tmp_path, width, inside, after=3):
+def reference_run(tmp_path, width, inside, after=3, extra=50e-12):
     span = 64 * width
     time = np.arange(0, 12.5e-9 + span + 1e-9, STEP)
     starts = [3e-9 + 2e-9 * k for k in range(4)] + [11e-9]
-    widths = [width] * 4 + [span + 50e-12]
+    widths = [width] * 4 + [span + extra]
     enable = pulses(time, [s - EDGE / 2 for s in starts], widths)
     begin = 11e-9 - EDGE / 2
     rises = [begin + span * (k + 0.5) / inside - 50e-12 for k in range(inside)]
@@ -237,12 +247,66 @@ def test_chain_without_cnt_movement_gives_no_delays():
     assert "clkd_cnt_min_ns" not in figures
 
 
-def test_chain_log_reading():
-    import chain
-    log = "noise\nreported_valid = 1.000000e+00\nreported_count = 2.300000e+01\n"
-    assert chain.reported(log, "reported_count") == 23
-    assert chain.reported(log, "reported_valid") == 1
+def test_log_reading():
+    import decks
+    log = "noise\nreported_valid = 1.000000e+00\nreported_count = 2.300000e+01\nshifter_rise_ps = 4.25e+01\n"
+    assert decks.reported(log, "reported_count") == 23
+    assert decks.reported(log, "reported_valid") == 1
+    assert decks.reported(log, "shifter_rise_ps") == pytest.approx(42.5)
     with pytest.raises(counting.WaveError):
-        chain.reported("reported_count = 5\nreported_count = 6\n", "reported_count")
+        decks.reported("reported_count = 5\nreported_count = 6\n", "reported_count")
     with pytest.raises(counting.WaveError):
-        chain.reported("nothing here\n", "reported_count")
+        decks.reported("nothing here\n", "reported_count")
+    with pytest.raises(counting.WaveError):
+        decks.reported("reported_count = nan-ish\n", "reported_count")
+
+
+def test_reference_error_is_signed(tmp_path):
+    print("reference 50 ps long, then 3 ps short")
+    gated = gated_run(tmp_path, 200e-12, 20)
+    figures = counting.match_figures(gated, reference_run(tmp_path, 200e-12, 18))
+    assert figures["reference_error_ps"] == pytest.approx(50, abs=1)
+    figures = counting.match_figures(gated, reference_run(tmp_path, 200e-12, 18, extra=-3e-12))
+    assert figures["reference_error_ps"] == pytest.approx(-3, abs=1)
+    assert figures["reference_count"] == 18
+
+
+def test_rail_step_error_in_both_orders(tmp_path):
+    print("moving 20 against 8 + 11, then 17 against 8 + 11")
+    moving = windows_run(tmp_path / "moving", 32, 20)
+    low, high = windows_run(tmp_path / "low", 16, 8), windows_run(tmp_path / "high", 16, 11)
+    figures = counting.rail_step_figures(moving, low, high)
+    assert (figures["moving_count"], figures["low_count"], figures["high_count"]) == (20, 8, 11)
+    assert figures["count_error"] == 1
+    assert counting.rail_step_figures(windows_run(tmp_path / "fewer", 32, 17), low, high)["count_error"] == 2
+
+
+def test_rail_step_with_the_wrong_window_count_fails(tmp_path):
+    with pytest.raises(counting.WaveError):
+        counting.rail_step_figures(windows_run(tmp_path / "short", 16, 20), windows_run(tmp_path / "low", 16, 8),
+                                   windows_run(tmp_path / "high", 16, 11))
+
+
+def held_run(levels, top=0.9):
+    time = np.arange(0, 20e-9, 10e-12)
+    waves = {"time": time, "v(xch.en)": pulses(time, [11e-9], [200e-12]) * top / VRAIL}
+    for name, level in zip(counting.HELD_NODES[1:], levels):
+        waves[name] = np.where(time < 11.5e-9, level * top, top - level * top)
+    return waves
+
+
+def test_held_edges_before_the_first_window():
+    print("all three held nodes high: three edges; 1 0 1: one edge")
+    assert counting.held_edges(held_run([1, 1, 1])) == 3
+    assert counting.held_edges(held_run([0, 0, 0])) == 3
+    assert counting.held_edges(held_run([1, 0, 1])) == 1
+    assert counting.held_edges(held_run([0, 1, 1])) == 1
+
+
+def test_held_edges_fail_mid_rail_or_without_a_window():
+    with pytest.raises(counting.WaveError):
+        counting.held_edges(held_run([1, 0.5, 1]))
+    waves = held_run([1, 1, 1])
+    waves["v(xch.en)"] = np.zeros_like(waves["time"])
+    with pytest.raises(counting.WaveError):
+        counting.held_edges(waves)
