@@ -5,7 +5,7 @@ VVP      ?= vvp
 IVFLAGS  ?= -g2012 -Wall
 BUILD    := build
 
-.PHONY: all rtl seq-test unit signoff test clean
+.PHONY: all rtl seq-test unit signoff test clean layout
 
 all: rtl
 
@@ -23,6 +23,9 @@ signoff: rtl
 	@cat signoff/pending
 
 test: unit seq-test signoff
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gated_ring.py
 
 $(BUILD)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer_cosim -o $@ $^
