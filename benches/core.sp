@@ -5,7 +5,8 @@ core: gated ring alone, 64 gated windows against one continuous window
 .param gatedlevel={mode == 0 ? vrail : 0}
 .param longlevel={mode == 1 ? vrail : 0}
 
-* supply
+* supplies
+VQ VDDQ 0 {vdd}
 VR VRAIL 0 {vrail}
 
 * window sources
@@ -28,8 +29,12 @@ XENB1 enbp winb VRAIL 0 sg13g2_inv_8
 XENB2 ENB enbp VRAIL 0 sg13g2_inv_16
 
 * RUN rises between the fourth and fifth windows
-VRUN runsrc 0 pwl(0 0 8n 0 8.03n {vrail})
-XRUN RUN runsrc VRAIL 0 sg13g2_buf_2
+* In the channel RUN leaves the quiet domain through a shifter; a VDDQ buffer
+* stands in here. It is static through the counted windows, and where VRAIL
+* is above VDDQ it leaves the NAND's RUN PMOS just under threshold, which
+* only leaks.
+VRUN runsrc 0 pwl(0 0 8n 0 8.03n {vdd})
+XRUN RUN runsrc VDDQ 0 sg13g2_buf_2
 
 XRING EN ENB RUN TAP VRAIL 0 gated_ring
 XTAP TAPB TAP VRAIL 0 sg13g2_inv_1

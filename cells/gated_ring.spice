@@ -11,8 +11,8 @@
 * stage 0: NAND of h2 and RUN
 XM0pa vp0 h2 VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM0pr vp0 RUN VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM0ph x0 ENB vp0 VRAIL sg13_lv_pmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u
-XM0nf x0 EN s0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM0ph x0 ENB vp0 VRAIL sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM0nf x0 EN s0 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XM0na s0 h2 vn0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * RUN moves only between bursts, so its wide device costs no speed
 XM0nr vn0 RUN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -21,8 +21,8 @@ XM0tp h0 ENB x0 VRAIL sg13_lv_pmos w=0.82u l=0.13u as=0.2788p ad=0.2788p ps=2.32
 
 * stage 1: clocked inverter and transmission gate
 XM1p vp1 h0 VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1ph x1 ENB vp1 VRAIL sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XM1nf x1 EN vn1 VSS sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XM1ph x1 ENB vp1 VRAIL sg13_lv_pmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XM1nf x1 EN vn1 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XM1n vn1 h0 VSS VSS sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 * Below 0.8u the transmission gate sets the stage delay; wider buys
 * little and loads EN and ENB.
@@ -31,8 +31,8 @@ XM1tp h1 ENB x1 VRAIL sg13_lv_pmos w=0.82u l=0.13u as=0.2788p ad=0.2788p ps=2.32
 
 * stage 2: clocked inverter and transmission gate
 XM2p vp2 h1 VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2ph x2 ENB vp2 VRAIL sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XM2nf x2 EN vn2 VSS sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XM2ph x2 ENB vp2 VRAIL sg13_lv_pmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XM2nf x2 EN vn2 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XM2n vn2 h1 VSS VSS sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XM2tn h2 EN x2 VSS sg13_lv_nmos w=0.78u l=0.13u as=0.2652p ad=0.2652p ps=2.24u pd=2.24u
 XM2tp h2 ENB x2 VRAIL sg13_lv_pmos w=0.82u l=0.13u as=0.2788p ad=0.2788p ps=2.32u pd=2.32u
