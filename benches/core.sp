@@ -130,9 +130,14 @@ while index < 69
   end
   let index = index + 1
 end
-let held_step_mv = stepmax * 1e3
 let held_nodes = held
-print held_step_mv held_nodes
+print held_nodes
+if held gt 0
+  let held_step_mv = stepmax * 1e3
+  print held_step_mv
+else
+  echo "no node was held through a whole window, so held_step_mv has no value"
+end
 
 * correct the long window for the cells' rise and fall delays
 * It runs 10 ps past 64 windows, since the count stops at 64 windows and

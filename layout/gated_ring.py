@@ -25,7 +25,7 @@ RAIL_WIDTH = 0.6
 RAIL_SPACE = 0.5
 NMOS_Y = 1.2
 NMOS_TALLEST = 2.0
-PMOS_TALLEST = 2.8
+PMOS_TALLEST = 3.0
 TRACK_WIDTH = 0.26
 CELL_WIDTH = 2 * EDGE + 6 * SLOT
 CENTRE = CELL_WIDTH / 2
@@ -252,16 +252,16 @@ def stage_cell(index):
     size = SIZES[index]
     tie = None
     if index == 0:
-        nmos = [tie, ("nmos", 0.2, "VSS", "h", "VSS"),
+        nmos = [tie, ("nmos", 0.4, "VSS", "h", "VSS"),
                 ("nmos", size["tg_n"], "h", "EN", "x"), ("nmos", size["n_en"], "x", "EN", "s0"),
                 ("nmos", size["n_in"], "s0", "in", "vn"), ("nmos", size["n_run"], "vn", "RUN", "VSS")]
         run = ("pmos", size["p_run"], "VRAIL", "RUN", "vp")
     else:
-        nmos = [tie, ("nmos", 0.2, "tvn" if index == 2 else "VSS", "h", "VSS"),
+        nmos = [tie, ("nmos", 0.4, "tvn" if index == 2 else "VSS", "h", "VSS"),
                 ("nmos", size["tg_n"], "h", "EN", "x"), ("nmos", size["n_en"], "x", "EN", "vn"),
                 ("nmos", size["n_in"], "vn", "in", "VSS"), None]
         run = None
-    pmos = [tie, ("pmos", 0.3, "tvp" if index == 2 else "VRAIL", "h", "VRAIL"),
+    pmos = [tie, ("pmos", 0.6, "tvp" if index == 2 else "VRAIL", "h", "VRAIL"),
             ("pmos", size["tg_p"], "h", "ENB", "x"), ("pmos", size["p_en"], "x", "ENB", "vp"),
             ("pmos", size["p_in"], "vp", "in", "VRAIL"), run]
     return nmos, pmos
@@ -271,11 +271,11 @@ def stage_cell(index):
 # Each column pairs devices whose gates share a net, or EN under ENB, so that
 # the risers of a column never cross.
 READER = (
-    [None, ("nmos", 0.2, "tvn", "EN", "tx"), ("nmos", 0.8, "VSS", "tx", "lvn"), ("nmos", 0.8, "lvn", "EN", "ty"),
-     ("nmos", 0.4, "VSS", "ty", "tz"), ("nmos", 0.2, "VSS", "tz", "fvn"), None, ("nmos", 0.2, "fvn", "ENB", "ty"),
+    [None, ("nmos", 0.4, "tvn", "EN", "tx"), ("nmos", 2.0, "VSS", "tx", "lvn"), ("nmos", 2.0, "lvn", "EN", "ty"),
+     ("nmos", 1.2, "VSS", "ty", "tz"), ("nmos", 0.2, "VSS", "tz", "fvn"), None, ("nmos", 0.2, "fvn", "ENB", "ty"),
      ("nmos", 1.0, "VSS", "tz", "TAP")],
-    [None, ("pmos", 0.3, "tvp", "ENB", "tx"), ("pmos", 1.2, "VRAIL", "tx", "lvp"), ("pmos", 1.2, "lvp", "ENB", "ty"),
-     ("pmos", 0.6, "VRAIL", "ty", "tz"), ("pmos", 0.3, "VRAIL", "tz", "fvp"), ("pmos", 0.3, "fvp", "EN", "ty"), None,
+    [None, ("pmos", 0.6, "tvp", "ENB", "tx"), ("pmos", 3.0, "VRAIL", "tx", "lvp"), ("pmos", 3.0, "lvp", "ENB", "ty"),
+     ("pmos", 1.8, "VRAIL", "ty", "tz"), ("pmos", 0.3, "VRAIL", "tz", "fvp"), ("pmos", 0.3, "fvp", "EN", "ty"), None,
      ("pmos", 1.5, "VRAIL", "tz", "TAP")],
 )
 READER_WIDTH = 2 * EDGE + len(READER[0]) * SLOT
