@@ -22,7 +22,8 @@ VLONGB winb winb2 pwl(0 0 9n 0 9.03n {-longlevel} {9.03n + tlong} {-longlevel} {
 
 * gate drive from kit inverters on the rail
 * An inv_16 at the end has about the output impedance of the driver's last
-* stage, which gives its edges into the ring's gates.
+* stage. Its edges are near 20 ps at 1.32 V; at 0.90 V they are slower than
+* the driver's budget (34 to 59 ps), which makes this bench the harder case.
 XEN1 enp win VRAIL 0 sg13g2_inv_8
 XEN2 EN enp VRAIL 0 sg13g2_inv_16
 XENB1 enbp winb VRAIL 0 sg13g2_inv_8
@@ -83,7 +84,6 @@ let window_ps = widthsum / 64 * 1e12
 let edge_ps = edgemax * 1e12
 let skew_ps = skewmax * 1e12
 print window_ps edge_ps skew_ps
-print enrise enfall enbrise enbfall openskew closeskew
 
 * find the largest step of a held node at a window edge
 * A node is taken as held through a window when it stays beyond 85% of the

@@ -39,7 +39,8 @@ TRACKS = [("EN", "EN", 0.8), ("x", "tx", 0.5), ("h", "ty", 0.5), ("in", "tz", 0.
 CHANNEL_Y = NMOS_Y + NMOS_TALLEST + 1.0
 
 # With the top stage centred and pins a quarter pitch either side of centre,
-# all three stage wires are 1.5 pitches long.
+# all three stage wires are 1.5 pitches long. The pitch is the least at which
+# the rows clear each other.
 PITCH = 11.4
 PIN_OFFSET = PITCH / 4
 ROW = 1.5 * PITCH
@@ -248,22 +249,21 @@ class Drawing:
 
 
 def stage_cell(index):
-    """NMOS and PMOS rows of one stage: tie, reader load, gate, enable, input, RUN."""
+    """NMOS and PMOS rows of one stage: tie column, reader input, gate, enable, input, RUN."""
+    # Stage 2 carries the TAP reader's input pair where stages 0 and 1 carry its dummies
     size = SIZES[index]
-    tie = None
+    reader_n = ("nmos", 0.4, "tvn" if index == 2 else "VSS", "h", "VSS")
+    reader_p = ("pmos", 0.6, "tvp" if index == 2 else "VRAIL", "h", "VRAIL")
     if index == 0:
-        nmos = [tie, ("nmos", 0.4, "VSS", "h", "VSS"),
-                ("nmos", size["tg_n"], "h", "EN", "x"), ("nmos", size["n_en"], "x", "EN", "s0"),
-                ("nmos", size["n_in"], "s0", "in", "vn"), ("nmos", size["n_run"], "vn", "RUN", "VSS")]
-        run = ("pmos", size["p_run"], "VRAIL", "RUN", "vp")
+        nmos_stack = [("nmos", size["n_en"], "x", "EN", "s0"), ("nmos", size["n_in"], "s0", "in", "vn"),
+                      ("nmos", size["n_run"], "vn", "RUN", "VSS")]
+        pmos_run = ("pmos", size["p_run"], "VRAIL", "RUN", "vp")
     else:
-        nmos = [tie, ("nmos", 0.4, "tvn" if index == 2 else "VSS", "h", "VSS"),
-                ("nmos", size["tg_n"], "h", "EN", "x"), ("nmos", size["n_en"], "x", "EN", "vn"),
-                ("nmos", size["n_in"], "vn", "in", "VSS"), None]
-        run = None
-    pmos = [tie, ("pmos", 0.6, "tvp" if index == 2 else "VRAIL", "h", "VRAIL"),
-            ("pmos", size["tg_p"], "h", "ENB", "x"), ("pmos", size["p_en"], "x", "ENB", "vp"),
-            ("pmos", size["p_in"], "vp", "in", "VRAIL"), run]
+        nmos_stack = [("nmos", size["n_en"], "x", "EN", "vn"), ("nmos", size["n_in"], "vn", "in", "VSS"), None]
+        pmos_run = None
+    nmos = [None, reader_n, ("nmos", size["tg_n"], "h", "EN", "x")] + nmos_stack
+    pmos = [None, reader_p, ("pmos", size["tg_p"], "h", "ENB", "x"), ("pmos", size["p_en"], "x", "ENB", "vp"),
+            ("pmos", size["p_in"], "vp", "in", "VRAIL"), pmos_run]
     return nmos, pmos
 
 
