@@ -20,7 +20,7 @@ a held node toward its own rail and changes sign with the node. Matching gate
 widths cannot remove that part. The mean is the part of fixed sign. It comes
 from the NMOS side putting more charge on the node than the PMOS side, and
 with the first-cut sizes it was negative at every corner (-19 to -55 mV on x,
--7 to -14 mV on h).
+-7 to -15 mV on h).
 
 The PMOS enables were widened, the NMOS enables narrowed and the gate split
 shifted until the mean was near zero. The inverter stages use 1.2/2.2 um
