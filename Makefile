@@ -17,7 +17,8 @@ seq-test: $(BUILD)/sequencer_tb.vvp
 unit:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/gated_ring.toml
 	signoff run signoff/droop_probe.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -4,8 +4,9 @@ Design review
 The channel plan was reviewed before design work by readers who had only the
 requirements and the plan. Each finding below is a failing case that they worked
 through by hand. The table gives the fix that went into the design and the test
-or run that covers it now. A later read of the plan added the three cases at the
-end. "Pending" means the covering test is not built yet and the item stands in
+or run that covers it now. A later read of the plan added three cases, and a
+second round, on the first cut and the revised window, added the last seven.
+"Pending" means the covering test is not built yet and the item stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -96,13 +97,79 @@ end. "Pending" means the covering test is not built yet and the item stands in
        several edges.
      - medium
      - The sequencer fires the clearing windows before every burst.
-     - ``make seq-test`` (a second burst after the counter was disturbed).
-       A chain case that starts the second burst from a ring set to several
-       edges is pending.
+     - ``make seq-test`` (a second burst after the counter was disturbed);
+       the second_burst bench (own row second_burst_match), which starts a
+       16-window burst from a ring forced to hold three edges and prints
+       ``edges_at_start``.
    * - A rail that moves during the hold can push a held mid-rail node across
        TAP's threshold and add a count.
      - medium
      - TAP is read by a clocked inverter into a latch that holds between
        windows, so nothing after the ring can switch during a hold, whatever
        the rail does.
-     - A bench that moves VRAIL between windows is pending.
+     - The rail_step bench (own row rail_step_match): 32 windows whose rail
+       steps between 0.90 and 1.32 V in the holds against 16 windows at each
+       static rail, at every corner.
+   * - One 200 ps pulse crosses the shifter and six rail stages with 60 to
+       100 ps edges at VRAIL 0.90 V. It arrives 30 ps wide at tt and not at
+       all at ss_cold, and five transistor rows and the mismatch row fail.
+     - high
+     - Two-edge window. The one-shot makes a start level S and a stop level
+       P (S through the trimmed delay), two identical shifters carry them,
+       and the window NAND at the head of the gate driver forms the window on
+       the rail.
+     - window bench (window_width, window_edges), match bench
+       (gated_count_match, count_match_mismatch) and steps bench
+       (count_monotonic), at both rail ends and every corner.
+   * - The first cut called 52/34 ps edges the kit's floor at ss_cold, 0.90 V.
+       It was an unfingered 16/8 um stage, and behind such a stage even a
+       fingered final stage gives 46/48 ps.
+     - high
+     - Every driver stage is fingered, the last two at a fan-out of about 1.5
+       and the earlier ones near 2.5. The design note "Gate driver skew and
+       edges" gives the new figures.
+     - window bench (window_edges) at every corner and both rail ends; power
+       bench.
+   * - The match bench's gated run passed through a bench or2 and nor2 that
+       widened the window, and the reference added a constant 50 ps.
+     - medium
+     - The gated deck drives the shifters from the one-shot alone. The
+       reference deck feeds a long start level to the start shifter from kit
+       cells, with its length set from measured shifter delays and run once
+       more with its own error taken off.
+     - match bench, own row reference_length (``reference_error_ps`` within
+       3 ps) at every corner.
+   * - EN carried 2.2 um of NMOS gate and ENB 2.8 um of PMOS on x1 and x2, a
+       kick of fixed sign at every window edge. The per-window phase error then
+       alternates from stage to stage, which a circle map over one stage
+       misses.
+     - high
+     - The enables and transmission gates were resized until the mean kick on
+       the h nodes is within 4 mV at every corner (design note "Enable charge
+       on the held nodes"). The core bench prints ``held_step_mv``. The model
+       over one ring period is part of the model's work.
+     - core bench (``held_step_mv``, no row). The model's rows and the
+       recorded core sweep are pending with the model.
+   * - The W = 2 tau lock falls near 1.30 to 1.32 V at tt, inside the top
+       60 mV step, which rose by one count in the first cut.
+     - medium
+     - The rise is budgeted with the widest lock in the step taken off, and
+       the balance above narrows the lock.
+     - steps bench (count_monotonic). The 5 mV core sweep from 1.26 to 1.32 V
+       is pending with the model.
+   * - The new parts added naively bring the sign-off to about 305
+       CPU-minutes, over the 240 that a 30-minute CI on 8 cores allows.
+     - medium
+     - rail_step runs from the one-shot to the counter only, the second
+       burst runs at tt alone with 16 windows, and no run is to exceed 15
+       minutes.
+     - The README's table of CPU per bench.
+   * - Three stage cells in a row give stage wires of 1, 1 and 2 pitches,
+       and the suggested layout fault (a transmission gate's PMOS at the NMOS
+       width) changes nothing, since both were 0.8 um.
+     - medium
+     - Stage 2 is centred above stages 0 and 1, so all three stage wires are
+       17.1 um. The planted fault draws stage 1's transmission-gate PMOS at
+       half width.
+     - gated_ring.toml: DRC, LVS and core_count_match on the drawn core at
+       every corner; the fault ``gated_ring_half_tg_pmos`` is caught by LVS.
