@@ -255,8 +255,6 @@ def main(argv):
         print_figures(match_figures(read_waves(folder / "match_gated"), read_waves(folder / "match_reference")))
     elif bench == "rail_step":
         print_figures(rail_step_figures(*[read_waves(folder / f"rail_step_{run}") for run in ("moving", "low", "high")]))
-    elif bench == "steps":
-        print_figures(steps_figures([read_waves(folder / f"steps_{step_volts(index)}") for index in range(STEPS)]))
     elif bench == "hold":
         columns = ("v(en)", "v(tap)", "v(q0)", "v(q1)", "v(q2)", "v(q3)")
         print_figures(hold_figures(read_waves(folder / "hold_short", columns), read_waves(folder / "hold_long", columns)))

@@ -1,13 +1,11 @@
-steps: 64-window counts at every 60 mV step of the rail
+steps: 64 windows from the cleared ring at one step of the rail
 
-.param trim=0 nwin=64
-.param vsearch=1.11 vstep=0.9
-.param vrun={vsearch > 0 ? vsearch : vstep}
+.param trim=0 nwin=64 vstep=0.9
 .param tarmoff={10.5e-9 + nwin*2e-9}
 
 * supplies
 VQ VDDQ 0 {vdd}
-VR VRAIL 0 {vrun}
+VR VRAIL 0 {vstep}
 
 * 500 MHz window clock
 VCK ck 0 pulse(0 {vdd} 1n 30p 30p 970p 2n)
@@ -50,15 +48,6 @@ XL0 L0 CNT0 VDDQ 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-
-* pick the trim code nearest 200 ps at 1.11 V
-.include trim_search.inc
-
-* run 64 windows from the cleared ring at each rail step
-foreach volts 0.90 0.96 1.02 1.08 1.14 1.20 1.26 1.32
-  alterparam vstep = $volts
-  reset
-  tran 10p 140n
-  wrdata steps_$volts v(EN) v(TAP)
-end
+tran 10p 140n
+wrdata steps v(EN) v(TAP)
 .endc
