@@ -36,7 +36,7 @@ VRUN runsrc 0 pwl(0 0 48n 0 48.03n {vdd})
 XRQ RUNQ runsrc VDDB 0 sg13g2_buf_1
 XRQB RUNQB runsrc VDDB 0 sg13g2_inv_1
 
-XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB WIN WINB WIN WINB
+XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB S SB P PB S SB P PB
 + CLKD CNT3 CNT2 CNT1 CNT0 VDDQ VRAIL 0 channel
 
 * Schmitt outputs drive the sequencer's inputs

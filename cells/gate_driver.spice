@@ -1,53 +1,128 @@
 * ring gate driver
 
-.subckt gate_driver IN EN ENB VRAIL VSS
+.subckt gate_driver SR PR EN ENB VRAIL VSS
 
-* input buffer
-* Strong enough that a 200 ps window still swings fully at c1 and c2 at
-* VRAIL 0.90 V; at half this size it died here.
-XMc1p c1 IN VRAIL VRAIL sg13_lv_pmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5.88u
-XMc1n c1 IN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMc2p c2 c1 VRAIL VRAIL sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMc2n c2 c1 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* start levels
+* SR reaches the window gates as a level in both polarities: sa2 after two
+* inverters and sb3 after three. The cross-coupled pairs lock the two chains
+* together, so sa2 and sb3 cross within a few picoseconds at every corner.
+* The stop side is an exact copy, so SR and PR carry equal loads.
+XMsa1p sa1 SR VRAIL VRAIL sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMsa1n sa1 SR VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMsa2p sa2 sa1 VRAIL VRAIL sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMsa2n sa2 sa1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMsb1p sb1 SR VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsb1n sb1 SR VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsb2p sb2 sb1 VRAIL VRAIL sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMsb2n sb2 sb1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsb3p sb3 sb2 VRAIL VRAIL sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMsb3n sb3 sb2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMsx12ap sa1 sb2 VRAIL VRAIL sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMsx12an sa1 sb2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMsx12bp sb2 sa1 VRAIL VRAIL sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMsx12bn sb2 sa1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMsx23ap sa2 sb3 VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsx23an sa2 sb3 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsx23bp sb3 sa2 VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsx23bn sb3 sa2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* EN branch
-* e1 and e2 are skewed so that opening and closing delays stay equal from
-* 0.90 V to 1.32 V.
-XMe1p e1 c2 VRAIL VRAIL sg13_lv_pmos w=2.1u l=0.13u as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMe1n e1 c2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMe2p e2 e1 VRAIL VRAIL sg13_lv_pmos w=5.5u l=0.13u as=1.87p ad=1.87p ps=11.68u pd=11.68u
-XMe2n e2 e1 VSS VSS sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMe3p e3 e2 VRAIL VRAIL sg13_lv_pmos w=14u l=0.13u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMe3n e3 e2 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* last stages in two halves, sized for about 25 fF of ring load
-XMe4ap EN e3 VRAIL VRAIL sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMe4an EN e3 VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMe4bp EN e3 VRAIL VRAIL sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMe4bn EN e3 VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* stop levels
+XMpa1p pa1 PR VRAIL VRAIL sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpa1n pa1 PR VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMpa2p pa2 pa1 VRAIL VRAIL sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMpa2n pa2 pa1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMpb1p pb1 PR VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpb1n pb1 PR VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpb2p pb2 pb1 VRAIL VRAIL sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMpb2n pb2 pb1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpb3p pb3 pb2 VRAIL VRAIL sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMpb3n pb3 pb2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMpx12ap pa1 pb2 VRAIL VRAIL sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpx12an pa1 pb2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMpx12bp pb2 pa1 VRAIL VRAIL sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpx12bn pb2 pa1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMpx23ap pa2 pb3 VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpx23an pa2 pb3 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpx23bp pb3 pa2 VRAIL VRAIL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpx23bn pb3 pa2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ENB branch
-* The always-on transmission gate stands in for the first EN inverter, so both
-* branches have equal delay with opposite parity. Its PMOS width sets the
-* opening skew at a low rail.
-XMtn f1 VRAIL c2 VSS sg13_lv_nmos w=0.85u l=0.13u as=0.289p ad=0.289p ps=2.38u pd=2.38u
-XMtp f1 VSS c2 VRAIL sg13_lv_pmos w=1.65u l=0.13u as=0.561p ad=0.561p ps=3.98u pd=3.98u
-XMf1p f2 f1 VRAIL VRAIL sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMf1n f2 f1 VSS VSS sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMf2p f3 f2 VRAIL VRAIL sg13_lv_pmos w=14u l=0.13u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMf2n f3 f2 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMf3ap ENB f3 VRAIL VRAIL sg13_lv_pmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u
-XMf3an ENB f3 VSS VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMf3bp ENB f3 VRAIL VRAIL sg13_lv_pmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u
-XMf3bn ENB f3 VSS VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* window NAND, EN side
+* wb is low from the start edge (sa2 rising) to the stop edge (pb3 falling).
+* The start input sits next to wb, since wn is already discharged when it rises.
+XMwn1 wb sa2 wn VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMwn2 wn pb3 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMwp1 wb sa2 VRAIL VRAIL sg13_lv_pmos w=5.5u l=0.13u ng=4 as=1.4575p ad=1.045p ps=10.37u pd=7.02u
+XMwp2 wb pb3 VRAIL VRAIL sg13_lv_pmos w=5.5u l=0.13u ng=4 as=1.4575p ad=1.045p ps=10.37u pd=7.02u
+
+* window NOR, ENB side
+* The mirror of the NAND: w is high from sb3 falling to pa2 rising. Its stacked
+* PMOS are twice the NAND's stacked NMOS, and the NMOS and PMOS widths of the
+* two gates balance the opening and closing skew between EN and ENB.
+XMvp1 w sb3 vp VRAIL sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMvp2 vp pa2 VRAIL VRAIL sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMvn1 w sb3 VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+XMvn2 w pa2 VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+
+* window alignment
+XMxwap w wb VRAIL VRAIL sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMxwan w wb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMxwbp wb w VRAIL VRAIL sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMxwbn wb w VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* EN taper
+* Fan-out 2 up to e4; the pulse shrinks at ss_cold, 0.90 V, at fan-out 2.5.
+* e4 is larger than the last stage, so the last stage sees a short input edge.
+XMe1p e1 wb VRAIL VRAIL sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMe1n e1 wb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMe2p e2 e1 VRAIL VRAIL sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMe2n e2 e1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMe3p e3 e2 VRAIL VRAIL sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMe3n e3 e2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMe4p e4 e3 VRAIL VRAIL sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+XMe4n e4 e3 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMe5p EN e4 VRAIL VRAIL sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+XMe5n EN e4 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* ENB taper, a copy of the EN taper
+XMf1p f1 w VRAIL VRAIL sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMf1n f1 w VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMf2p f2 f1 VRAIL VRAIL sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMf2n f2 f1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMf3p f3 f2 VRAIL VRAIL sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMf3n f3 f2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMf4p f4 f3 VRAIL VRAIL sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+XMf4n f4 f3 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMf5p ENB f4 VRAIL VRAIL sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+XMf5n ENB f4 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* taper alignment
+XMxe1p e1 f1 VRAIL VRAIL sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMxe1n e1 f1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMxf1p f1 e1 VRAIL VRAIL sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMxf1n f1 e1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * wire loads
-XCc1 c1 VSS cparasitic c=1f
-XCc2 c2 VSS cparasitic c=1f
+XCsa1 sa1 VSS cparasitic c=1f
+XCsa2 sa2 VSS cparasitic c=1f
+XCsb1 sb1 VSS cparasitic c=1f
+XCsb2 sb2 VSS cparasitic c=1f
+XCsb3 sb3 VSS cparasitic c=1f
+XCpa1 pa1 VSS cparasitic c=1f
+XCpa2 pa2 VSS cparasitic c=1f
+XCpb1 pb1 VSS cparasitic c=1f
+XCpb2 pb2 VSS cparasitic c=1f
+XCpb3 pb3 VSS cparasitic c=1f
+XCwb wb VSS cparasitic c=1f
+XCwn wn VSS cparasitic c=1f
+XCw w VSS cparasitic c=1f
+XCvp vp VSS cparasitic c=1f
 XCe1 e1 VSS cparasitic c=1f
 XCe2 e2 VSS cparasitic c=1f
 XCe3 e3 VSS cparasitic c=1f
+XCe4 e4 VSS cparasitic c=1f
 XCf1 f1 VSS cparasitic c=1f
 XCf2 f2 VSS cparasitic c=1f
 XCf3 f3 VSS cparasitic c=1f
+XCf4 f4 VSS cparasitic c=1f
 
 .ends gate_driver
