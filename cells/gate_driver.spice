@@ -3,10 +3,11 @@
 .subckt gate_driver SR PR EN ENB VRAIL VSS
 
 * start levels
-* SR reaches the window gates as a level in both polarities: sa2 after two
-* inverters and sb3 after three. The cross-coupled pairs lock the two chains
-* together, so sa2 and sb3 cross within a few picoseconds at every corner.
-* The stop side is an exact copy, so SR and PR carry equal loads.
+* SR reaches the window gates as a level in both polarities, sa2 after two
+* inverters and sb3 after three. The cross-coupled pairs tie the two chains
+* together. sb3 still leads sa2 by 8 ps at 1.32 V and up to 40 ps at 0.90 V,
+* and the NOR's slower stacked PMOS takes that lead back. The stop side is a
+* copy, so SR and PR carry equal loads.
 XMsa1p sa1 SR VRAIL VRAIL sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMsa1n sa1 SR VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMsa2p sa2 sa1 VRAIL VRAIL sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
@@ -55,9 +56,9 @@ XMwp1 wb sa2 VRAIL VRAIL sg13_lv_pmos w=5.5u l=0.13u ng=4 as=1.4575p ad=1.045p p
 XMwp2 wb pb3 VRAIL VRAIL sg13_lv_pmos w=5.5u l=0.13u ng=4 as=1.4575p ad=1.045p ps=10.37u pd=7.02u
 
 * window NOR, ENB side
-* The mirror of the NAND: w is high from sb3 falling to pa2 rising. Its stacked
-* PMOS are twice the NAND's stacked NMOS, and the NMOS and PMOS widths of the
-* two gates balance the opening and closing skew between EN and ENB.
+* It mirrors the NAND, with w high from sb3 falling to pa2 rising. Its stacked
+* PMOS are twice the NAND's stacked NMOS, and the widths of the two gates set
+* the opening and closing skew between EN and ENB.
 XMvp1 w sb3 vp VRAIL sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XMvp2 vp pa2 VRAIL VRAIL sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XMvn1 w sb3 VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
@@ -70,8 +71,9 @@ XMxwbp wb w VRAIL VRAIL sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36
 XMxwbn wb w VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * EN taper
-* Fan-out 2 up to e4; the pulse shrinks at ss_cold, 0.90 V, at fan-out 2.5.
-* e4 is larger than the last stage, so the last stage sees a short input edge.
+* The window travels here as a pulse, and a steeper taper than fan-out 2
+* shortens it at 0.90 V. e4 is larger than the last stage, which then sees
+* a short input edge.
 XMe1p e1 wb VRAIL VRAIL sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 XMe1n e1 wb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XMe2p e2 e1 VRAIL VRAIL sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u

@@ -3,8 +3,9 @@ One-shot width spread and trim
 
 A chain of short-channel inverters as the one-shot's delay gave a width ratio of
 about 2.2 between ss_cold (VDDQ 1.08 V) and ff_hot, beyond what four trim codes
-cover. The delay is now an rppd resistor into gate capacitance, driven straight
-from CLKD with one detector inverter, so most of the width follows R and C.
+cover. The delay is now an rppd resistor into gate capacitance, so most of the
+width follows R and C. "One-shot spread from the stop detector" describes how
+the gate delays around it were taken out of the window.
 
 Trim capacitors first hung on NMOS switches to MIM capacitors. An open switch
 left a floating node, and the operating point failed with "timestep too small".
@@ -13,4 +14,4 @@ TRIM pins, so every node is driven.
 
 With ARM or CLKD at the bottom of the NAND stack the opening edge was slow at
 ss_cold and made runt windows. CLKD now sits next to the output node and ARM at
-the bottom of the NAND3.
+the bottom of the start gate.
