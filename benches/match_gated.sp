@@ -3,9 +3,11 @@ match, gated run: 64 windows through the product's window path
 .param trim=0 vsearch=1.11 mode=2
 .param tarmoff={mode == 2 ? 10.5e-9 : 10.5e-9 + 64*2e-9}
 
-* supplies
-VQ VDDQ 0 {vdd}
-VR VRAIL 0 {vsearch > 0 ? vsearch : vrail}
+* supplies, ramped from 0 V
+* The operating point failed in some mismatch samples at ss_cold, so both
+* decks start from 0 V with uic.
+VQ VDDQ 0 pwl(0 0 1n {vdd})
+VR VRAIL 0 pwl(0 0 1n {vsearch > 0 ? vsearch : vrail})
 
 * shared part, in the reference deck's order
 * Mismatch is drawn instance by instance in netlist order, so the shifters,
@@ -44,24 +46,26 @@ XT0 TRIM0 t0src VDDQ 0 sg13g2_buf_1
 * one-shot straight into the window shifters
 XOS CLKD ARM TRIM1 TRIM0 S SB P PB VDDQ 0 one_shot
 
-.save v(EN) v(TAP) v(S) v(SR)
+.save v(EN) v(TAP) v(S) v(SR) v(VDDQ) v(VRAIL)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * pick the trim code nearest 200 ps at 1.11 V
+set startmode = uic
 .include $ROOT/benches/trim_search.inc
 
 * run 64 gated windows from the cleared ring
 alterparam mode = 0
 reset
-tran 10p 140n
+tran 10p 140n uic
 wrdata match_gated v(EN) v(TAP)
 
 * measure the start shifter's delays on the tenth window
-let quiet_half = @vq[dc] / 2
-let rail_half = @vr[dc] / 2
+let last = length(time) - 1
+let quiet_half = v(VDDQ)[last] / 2
+let rail_half = v(VRAIL)[last] / 2
 meas tran shifter_rise trig v(S) val=$&quiet_half rise=10 targ v(SR) val=$&rail_half rise=10
 meas tran shifter_fall trig v(S) val=$&quiet_half fall=10 targ v(SR) val=$&rail_half fall=10
 let shifter_rise_ps = shifter_rise * 1e12

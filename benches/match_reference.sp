@@ -2,9 +2,9 @@ match, reference run: one long window from the cleared ring
 
 .param tlong=12.8n
 
-* supplies
-VQ VDDQ 0 {vdd}
-VR VRAIL 0 {vrail}
+* supplies, ramped from 0 V as in the gated deck
+VQ VDDQ 0 pwl(0 0 1n {vdd})
+VR VRAIL 0 pwl(0 0 1n {vrail})
 
 * shared part, in the gated deck's order
 VRUN runsrc 0 pwl(0 0 10n 0 10.03n {vdd})
@@ -36,7 +36,7 @@ XP P 0 VDDQ 0 sg13g2_buf_1
 XPB PB 0 VDDQ 0 sg13g2_inv_1
 
 .save v(EN) v(TAP)
-.tran 10p {12.5n + tlong}
+.tran 10p {12.5n + tlong} uic
 
 .control
 set wr_singlescale

@@ -51,6 +51,7 @@ set wr_singlescale
 set wr_vecnames
 
 * pick the trim code nearest 200 ps at 1.11 V
+set startmode = ""
 .include trim_search.inc
 
 * rail moving, then each rail held

@@ -31,5 +31,6 @@ XCNT TAP Q3 Q2 Q1 Q0 VRAIL 0 tspc_counter
 .save v(EN)
 
 .control
+set startmode = ""
 .include $ROOT/benches/trim_search.inc
 .endc

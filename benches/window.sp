@@ -73,7 +73,8 @@ let level0 = bit0 * vdd_level
 alter vt1 dc = $&level1
 alter vt0 dc = $&level0
 alter vr dc = $&vrail_target
-tran 5p 8n
+* The fourth window ends near 8.5 ns at ss_cold, 0.90 V
+tran 5p 10n
 let half = 0.5 * vrail_target
 let low = 0.1 * vrail_target
 let high = 0.9 * vrail_target
