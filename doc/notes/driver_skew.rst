@@ -2,45 +2,79 @@ Gate driver skew and edges
 ==========================
 
 The gate driver takes the start level SR and the stop level PR from two
-identical shifters and makes EN and ENB. Each level first passes two chains of
-inverters, one of two and one of three stages, whose nodes are tied in pairs by
-small cross-coupled inverters. The pairs lock the chains together, so that
-every level is available in both polarities with edges that cross within a few
-picoseconds. A NAND of the start level and the inverted stop level makes the
-window for EN, and a NOR of the inverted start level and the stop level makes
-it for ENB. The two gates are mirrors of each other, and a cross-coupled pair
-between their outputs removes what is left of their skew. Two identical
-five-stage tapers of fingered inverters then drive EN and ENB, with one more
-cross-coupled pair after their first stage.
+identical shifters and makes EN and ENB. A NAND of the start level and the
+inverted stop level forms the window for ENB, and a NOR of the inverted start
+level and the stop level forms it for EN. Two identical four-stage tapers of
+fingered inverters then drive EN from the NOR and ENB from the NAND.
+
+Each gate input passes a short chain of plain inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate input
+     - Chain
+     - Stages
+   * - NAND start (sa2)
+     - 1.5/0.75, 5/2.5 um
+     - 2
+   * - NAND stop (pb3)
+     - 2/1, 4/2, 6/3 um
+     - 3
+   * - NOR start (sb1)
+     - 2.1/1.05 um
+     - 1
+   * - NOR stop (pa2)
+     - 1.2/0.6, 5/2.5 um
+     - 2
+
+The stop input of each gate is one stage later than its start input, so both
+windows leave the gates one stage longer than at the shifters. The NOR opens
+through two PMOS in series, which is slower than the NAND's NMOS stack, so its
+start input is one stage shorter than the NAND's and sa1 is small. The width
+of sb1 sets the opening skew, and at 2.1 um it splits the error between
+ss_cold (EN late) and ff_hot (ENB late). One cross-coupled pair of 4.5/2.25 um
+inverters between w and wb removes what is left. The chains and tapers carry
+no other pairs, because pairs there slowed the chains to 400 ps at ss_cold,
+0.90 V, and lost the window (see "Window lost in the driver taper").
 
 The figures below come from the window bench on the schematic
-(``signoff sim signoff/droop_probe.toml window --corner CORNER``), with the
-ring as load and the trim code that the bench picks at 1.11 V.
+(``signoff sim signoff/droop_probe.toml window``), with the extracted ring as
+load and the trim code that the bench picks at 1.11 V. The bench finds no
+window at ss_cold, 0.90 V (see "Window latency at ss_cold"), so that row
+gives its third window, which the bench measures before it fails.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, VRAIL
+     - Width at EN (ps)
      - Slowest 10-90% edge of EN and ENB (ps)
      - EN to ENB skew at 50% (ps)
    * - tt, 0.90 V
-     - 26.0
-     - 3.1
+     - 215.6
+     - 26.6
+     - 1.7
    * - tt, 1.32 V
-     - 13.4
-     - 1.1
+     - 195.0
+     - 13.2
+     - 2.2
    * - ss_cold, 0.90 V
-     - no window
-     - no window
+     - 228.9
+     - 34.6
+     - 4.6
    * - ss_cold, 1.32 V
-     - 14.2
-     - 0.8
+     - 230.6
+     - 13.9
+     - 3.2
    * - ff_hot, 0.90 V
-     - 21.5
-     - 2.7
+     - 209.4
+     - 22.0
+     - 4.4
    * - ff_hot, 1.32 V
-     - 12.4
-     - 1.4
+     - 188.5
+     - 12.7
+     - 1.2
 
 The first cut called a 34 ps fall and a 52 ps rise the kit's floor at ss_cold,
 0.90 V. That figure came from one unfingered 16/8 um stage, and it is not a
@@ -70,17 +104,15 @@ ideal edge into the ring at ss_cold, 0.90 V.
      - 292
      - 28.8, 27.2
 
-The last stage therefore sits behind a larger stage (reverse taper), which
-gives it a short input edge. The edges of 28 ps at ss_cold and 20 ps at tt
-and ff_hot need about 290 um of transistor width in each taper, and the two
-tapers alone then take about 250 uW at tt, 1.2 V and 100 MHz. The channel's
-power limit of 300 uW leaves room for about 220 uW in the driver, so the
-tapers use 6, 12, 24, 48 and 32 um of PMOS. That gives 26 ps at tt, 0.90 V and
-21.5 ps at ff_hot, 0.90 V, inside the 30 ps limit but above the 20 ps design
-target. The power bench then gives 281.8 uW for the channel at tt (54.2 uW
-from VDDQ and 227.6 uW from VRAIL), against a budget of 195 uW. The 64/32 um version measured 24.1 and 20.0 ps there, at 257 uW for
-the driver and about 335 uW for the channel.
+The last stage therefore sits behind a larger stage, which gives it a short
+input edge. The edges of 28 ps at ss_cold and 20 ps at tt and ff_hot need
+about 290 um of transistor width in each taper, and the two tapers alone then
+take about 250 uW at tt, 1.2 V and 100 MHz. The tapers use 12, 24, 48 and
+32 um of PMOS (174 um of PMOS and NMOS in each taper), which meets 30 ps everywhere
+except at ss_cold, 0.90 V. Larger last stages (40/20 um behind 48/24 or
+56/28 um) moved that edge by 1 ps at most.
 
-Fan-out 2 is also the most that the tapers can take, because they carry the
-window as a pulse. See "Window lost in the driver taper" for the pulse that
-does not survive at ss_cold, 0.90 V.
+The power bench gives 250.2 uW for the channel at tt, 1.2 V and 100 MHz
+(54.2 uW from VDDQ and 196.0 uW from VRAIL), against the limit of 300 uW.
+The driver takes about 175 uW of it, 32 uW less than the first driver with
+its five-stage tapers and cross-coupled pairs.
