@@ -40,9 +40,7 @@ no other pairs, because pairs there slowed the chains to 400 ps at ss_cold,
 
 The figures below come from the window bench on the schematic
 (``signoff sim signoff/droop_probe.toml window``), with the extracted ring as
-load and the trim code that the bench picks at 1.11 V. The bench finds no
-window at ss_cold, 0.90 V (see "Window latency at ss_cold"), so that row
-gives its third window, which the bench measures before it fails.
+load and the trim code that the bench picks at 1.11 V.
 
 .. list-table::
    :header-rows: 1

@@ -8,12 +8,14 @@ a runt, since its opening edge came through the inverter and its stacked PMOS.
 Weak cross-coupled inverters between the two gate outputs could not pull a
 whole stage of delay.
 
-Each level now passes two inverter chains of two and three stages, tied
-together by cross-coupled pairs, so that the start level and its complement
-(and the same for the stop level) change close together. The three-stage
-chain still leads by 8 ps at tt, 1.32 V, and by up to 40 ps at ss_cold,
-0.90 V. The NOR's stacked PMOS, twice the width of the NAND's stacked NMOS,
-are slower by about as much, so the two gate outputs cross within 15 ps, and
-the cross-coupled pairs after the gates pull EN and ENB the rest of the way.
-The skew at EN and ENB is now 3.1 ps or less at every corner where the window
-reaches the ring.
+The next driver passed each level through two inverter chains tied together
+by cross-coupled pairs. The skew came within 3.1 ps, but the pairs fought
+every transition and slowed the chains to 400 ps at ss_cold, 0.90 V, where
+the window was lost (see "Window lost in the driver taper").
+
+The driver now feeds each gate from plain chains of different length. The
+NOR's start chain is one stage shorter than the NAND's, which makes up for
+its slower stacked PMOS, and the width of its one stage (sb1, 2.1 um) splits
+the opening skew between ss_cold and ff_hot. A single 4.5/2.25 um pair
+between the gate outputs removes the rest. "Gate driver skew and edges" gives
+the chains and the measured skew, 4.6 ps or less at every corner.

@@ -79,10 +79,6 @@ These were tried with the pairs removed:
 Remaining failures
 ------------------
 
-The window bench still reports no window at ss_cold, 0.90 V, although the
-third window is clean there (229 ps, edges 34.6 ps, skew 4.6 ps). See "Window
-latency at ss_cold" for the cause.
-
 The edges at ss_cold, 0.90 V, are 32 to 35 ps against the limit of 30 ps.
 Larger last stages (40/20 um behind 48/24 or 56/28 um) did not change them by
 more than 1 ps, because the input edge of the last stage sets them. "Gate
