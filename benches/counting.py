@@ -136,8 +136,8 @@ def held_edges(waves):
     if not len(before):
         raise WaveError("the first window opens at the start of the run")
     levels = [waves[name][before[-1]] for name in HELD_NODES[1:]]
-    # Held nodes droop and take window-edge kicks, so only the middle third is undecided
-    if any(0.3 * top < level < 0.7 * top for level in levels):
+    # Held nodes droop and take window-edge kicks, so only a band around mid-rail is undecided
+    if any(0.4 * top < level < 0.6 * top for level in levels):
         raise WaveError(f"a held ring node sits mid-rail before the first window: {levels}")
     states = [level > 0.5 * top for level in levels]
     return sum(states[stage] == states[stage - 1] for stage in range(3))

@@ -36,7 +36,7 @@ XP P 0 VDDQ 0 sg13g2_buf_1
 XPB PB 0 VDDQ 0 sg13g2_inv_1
 
 .save v(EN) v(TAP)
-.tran 10p {12.5n + tlong} uic
+.tran 10p {13.5n + tlong} uic
 
 .control
 set wr_singlescale

@@ -38,7 +38,7 @@ XCH CLK CKE POL D4 D3 D2 D1 D0 ARM TRIM1 TRIM0 RUNQ RUNQB S SB P PB SI SIB PI PI
 + CLKD CNT3 CNT2 CNT1 CNT0 VDDQ VRAIL 0 channel
 
 .save v(xch.en) v(xch.tap)
-.tran 10p {60n + tlong} uic
+.tran 10p {63n + tlong} uic
 
 .control
 set wr_singlescale
