@@ -116,6 +116,16 @@ def match_figures(gated, reference, counted=64):
             "reference_error_ps": (reference_width(reference) - counted * width) * 1e12}
 
 
+def reference_length(width, counted, shifter_rise, shifter_fall):
+    """Length of the start level whose window at the gates spans counted windows.
+
+    The long window opens on the start shifter's rising delay and closes on its
+    falling delay, so the level is made longer by their difference."""
+    if not (width > 0 and shifter_rise > 0 and shifter_fall > 0):
+        raise WaveError(f"window {width}, shifter delays {shifter_rise} and {shifter_fall} must be positive")
+    return counted * width + shifter_rise - shifter_fall
+
+
 def rail_step_figures(moving, low, high, counted=32):
     """Count error of windows whose rail moves in the holds, against static runs at each rail."""
     _, moving_total = gated_count(moving, counted)

@@ -27,7 +27,7 @@ def main():
     # reference window, its length set from the measured shifter delays
     # The long window closes on its own start level, so the start shifter's
     # fall replaces the stop path that closes a gated window.
-    length = COUNTED_WINDOWS * width + rise - fall
+    length = counting.reference_length(width, COUNTED_WINDOWS, rise, fall)
     for attempt in range(2):
         simulate(deck("match_reference.sp", folder, f".param tlong={length:.6g}"))
         reference = counting.read_waves(folder / "match_reference")
