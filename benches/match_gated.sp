@@ -66,9 +66,13 @@ wrdata match_gated v(EN) v(TAP)
 let last = length(time) - 1
 let quiet_half = v(VDDQ)[last] / 2
 let rail_half = v(VRAIL)[last] / 2
-meas tran shifter_rise trig v(S) val=$&quiet_half rise=10 targ v(SR) val=$&rail_half rise=10
-meas tran shifter_fall trig v(S) val=$&quiet_half fall=10 targ v(SR) val=$&rail_half fall=10
-let shifter_rise_ps = shifter_rise * 1e12
-let shifter_fall_ps = shifter_fall * 1e12
+* SR can flip once during the supply ramp, so each edge of SR is taken as the
+* first one after the matching edge of S rather than by count.
+meas tran start_rise when v(S)=$&quiet_half rise=10
+meas tran start_fall when v(S)=$&quiet_half fall=10
+meas tran shifted_rise when v(SR)=$&rail_half rise=1 td=$&start_rise
+meas tran shifted_fall when v(SR)=$&rail_half fall=1 td=$&start_fall
+let shifter_rise_ps = (shifted_rise - start_rise) * 1e12
+let shifter_fall_ps = (shifted_fall - start_fall) * 1e12
 print shifter_rise_ps shifter_fall_ps
 .endc
