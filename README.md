@@ -22,13 +22,10 @@ CLK --> delay_line --CLKD--> one_shot --S/SB--> level_shifter (start) --SR--+
 
 ## Results
 
-The figures below come from `signoff run signoff/droop_probe.toml` and
-`signoff run signoff/gated_ring.toml` on 2026-12-24, run in the working tree
-on 8 cores before the clean-clone CI run. Three runs that failed there for
-bench reasons (the start-up reference at ss_cold stopped before its window
-closed, and a held-node threshold) were mended and rerun alone with
-`signoff sim` (startup at ss_cold, second_burst at tt); their figures are
-from those reruns. The gated ring
+The figures below come from the clean-clone run of `bash .ci/run` on
+2026-12-24 (`signoff run signoff/droop_probe.toml` and
+`signoff run signoff/gated_ring.toml`, 36 minutes on 8 cores), which ended
+SIGNOFF PASS for gated_ring and SIGNOFF OPEN for droop_probe. The gated ring
 core is the extracted layout (capacitance only) in every bench; every other
 block is its schematic, with junction areas and estimated wire loads. Each row
 is measured at tt (27 C), ss_cold (-20 C, VDDQ 1.08 V) and ff_hot (100 C,
@@ -158,10 +155,13 @@ named above, on 8 busy cores.
 | delay_line | 3 | 2.6 | 8 |
 | power | 1 | 3.1 | 3 |
 | window | 6 | 0.3 | 2 |
-| whole droop_probe `signoff run` | | | 223 CPU-minutes (user), 31 minutes on 8 cores |
+| whole droop_probe `signoff run` (working tree) | | | 223 CPU-minutes (user), 31 minutes on 8 cores |
 | whole gated_ring `signoff run` (DRC, LVS, core bench, fault) | | | 6 CPU-minutes, 5 minutes on 2 cores |
+| whole clean-clone `bash .ci/run` | | | 263 CPU-minutes (user), 36 minutes on 8 cores |
 
-No single run takes more than 8 minutes.
+No single run takes more than 8 minutes. The whole CI run is over the aim of
+240 CPU-minutes (30 minutes on 8 cores), and the match bench's 36 runs are
+the largest share.
 
 ## Still open
 
@@ -169,4 +169,5 @@ The list that CI prints is `signoff/pending`. At ss_cold, VRAIL 0.90 V, the
 window's slowest edge is 34.6 ps against 30 ps, and mismatch spreads the
 window from 148 to 312 ps, so count_match_mismatch reaches 21 of 30 samples.
 The error model, the sequencer's OpenROAD flow, the datasheet and the model
-and logic faults are not built yet.
+and logic faults are not built yet. CI takes 36 minutes, over its 30-minute
+aim.
