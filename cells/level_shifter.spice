@@ -16,14 +16,16 @@ XMi2 n INB pb VRAIL sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 * OUT rises after nb falls but would fall only after nb has risen. The small
 * NMOS on INB starts the falling edge early, and the PMOS on INB starts the
 * rising edge early, so both edges are one stage from the input. With the
-* NMOS alone a 200 ps window shrank to a runt at VRAIL 0.90 V.
-XMop OUT nb VRAIL VRAIL sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
-XMon OUT nb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMx OUT INB VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+* NMOS alone a 200 ps window shrank to a runt at VRAIL 0.90 V. The rising
+* pull-ups are wide so that OUT rises fast into the driver's chains, whose
+* threshold offsets then move the window edges less.
+XMop OUT nb VRAIL VRAIL sg13_lv_pmos w=3.2u l=0.13u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u
+XMon OUT nb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMx OUT INB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * The PMOS on INB leaks a little where VDDQ 1.08 V sits below VRAIL 1.32 V;
 * the cross-coupled pair still holds OUT low there.
-XMy OUT INB VRAIL VRAIL sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMy OUT INB VRAIL VRAIL sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 
 * wire loads
 XCnb nb VSS cparasitic c=1f

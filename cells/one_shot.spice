@@ -14,7 +14,7 @@ XMdp d sb0 VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMdn d sb0 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RC delay
-XRd d r VSS rppd w=0.5e-6 l=5.5e-6
+XRd d r VSS rppd w=0.5e-6 l=5.2e-6
 * PMOS gate capacitor, inverted over the rising half of r
 XMcp0 VDDQ r VDDQ VDDQ sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -28,17 +28,18 @@ XMt11 TRIM1 r TRIM1 VDDQ sg13_lv_pmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u
 * stop detector
 * Balanced, so its threshold stays near VDDQ/2 at every corner. A detector
 * with a strong NMOS switched early at ff_hot and late at ss_cold and spread
-* the window by 1.7 between the two.
-XMsp pb0 r VDDQ VDDQ sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsn pb0 r VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the window by 1.7 between the two. Its NMOS is 2 um rather than 1 um, so
+* that its threshold offset moves the stop edge less on the slow RC ramp.
+XMsp pb0 r VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMsn pb0 r VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * start delay
 * Copies of the RC driver and the detector, so that their delays cancel in
 * the window and R and C alone set it.
 XMxp sx sb0 VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMxn sx sb0 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMyp sb1 sx VDDQ VDDQ sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMyn sb1 sx VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMyp sb1 sx VDDQ VDDQ sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMyn sb1 sx VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * start buffer
 * The always-on transmission gate matches the extra inverter in the SB path.

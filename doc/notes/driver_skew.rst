@@ -16,25 +16,27 @@ Each gate input passes a short chain of plain inverters.
      - Chain
      - Stages
    * - NAND start (sa2)
-     - 1.5/0.75, 5/2.5 um
+     - 3/1.5, 10/5 um
      - 2
    * - NAND stop (pb3)
-     - 2/1, 4/2, 6/3 um
+     - 4/2, 8/4, 12/6 um
      - 3
    * - NOR start (sb1)
-     - 2.1/1.05 um
+     - 4.2/2.1 um
      - 1
    * - NOR stop (pa2)
-     - 1.2/0.6, 5/2.5 um
+     - 2.4/1.2, 10/5 um
      - 2
 
 The stop input of each gate is one stage later than its start input, so both
 windows leave the gates one stage longer than at the shifters. The NOR opens
 through two PMOS in series, which is slower than the NAND's NMOS stack, so its
-start input is one stage shorter than the NAND's and sa1 is small. The width
-of sb1 sets the opening skew, and at 2.1 um it splits the error between
-ss_cold (EN late) and ff_hot (ENB late). One cross-coupled pair of 4.5/2.25 um
-inverters between w and wb removes what is left. The chains and tapers carry
+start input is one stage shorter than the NAND's and sa1 is the smaller
+stage. The width of sb1 sets the opening skew and the width of the NOR's
+closing NMOS (vn2) the closing skew. One cross-coupled pair of 9/4.5 um
+inverters between w and wb removes what is left. The chains and gates are
+twice the width that the skew alone needs, for matching (see "Window spread
+under mismatch at ss_cold"). The chains and tapers carry
 no other pairs, because pairs there slowed the chains to 400 ps at ss_cold,
 0.90 V, and lost the window (see "Window lost in the driver taper").
 
@@ -50,29 +52,29 @@ load and the trim code that the bench picks at 1.11 V.
      - Slowest 10-90% edge of EN and ENB (ps)
      - EN to ENB skew at 50% (ps)
    * - tt, 0.90 V
-     - 215.6
-     - 26.6
-     - 1.7
+     - 202.3
+     - 26.8
+     - 2.1
    * - tt, 1.32 V
-     - 195.0
-     - 13.2
-     - 2.2
+     - 180.3
+     - 13.3
+     - 1.9
    * - ss_cold, 0.90 V
-     - 228.9
-     - 34.6
-     - 4.6
+     - 241.6
+     - 33.8
+     - 4.0
    * - ss_cold, 1.32 V
-     - 230.6
-     - 13.9
-     - 3.2
+     - 216.8
+     - 14.1
+     - 2.2
    * - ff_hot, 0.90 V
-     - 209.4
+     - 208.2
      - 22.0
-     - 4.4
+     - 2.7
    * - ff_hot, 1.32 V
-     - 188.5
-     - 12.7
-     - 1.2
+     - 189.2
+     - 12.6
+     - 0.8
 
 The first cut called a 34 ps fall and a 52 ps rise the kit's floor at ss_cold,
 0.90 V. That figure came from one unfingered 16/8 um stage, and it is not a
@@ -108,9 +110,11 @@ about 290 um of transistor width in each taper, and the two tapers alone then
 take about 250 uW at tt, 1.2 V and 100 MHz. The tapers use 12, 24, 48 and
 32 um of PMOS (174 um of PMOS and NMOS in each taper), which meets 30 ps everywhere
 except at ss_cold, 0.90 V. Larger last stages (40/20 um behind 48/24 or
-56/28 um) moved that edge by 1 ps at most.
+56/28 um) moved that edge by 1 ps at most, and window gates of twice the
+width moved it by 0.8 ps.
 
-The power bench gives 250.2 uW for the channel at tt, 1.2 V and 100 MHz
-(54.2 uW from VDDQ and 196.0 uW from VRAIL), against the limit of 300 uW.
-The driver takes about 175 uW of it, 32 uW less than the first driver with
-its five-stage tapers and cross-coupled pairs.
+The power bench gives 295.4 uW for the channel at tt, 1.2 V and 100 MHz
+(57.1 uW from VDDQ and 238.3 uW from VRAIL), against the limit of 300 uW.
+The driver takes about 215 uW of it. Before the resize for matching the
+channel took 250.2 uW, so the wider chains and gates cost about 42 uW, and
+no wider taper fits under the limit.

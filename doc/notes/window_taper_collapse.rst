@@ -24,7 +24,7 @@ stage in which the pulse can shrink. See "Gate driver skew and edges" for the
 cell.
 
 The table follows the window through the driver at ss_cold, 0.90 V, with
-trim code 0 (scratch run of the window path with the final cells, widths at
+trim code 0 (scratch run of the window path with the cells of that fix, widths at
 mid-rail).
 
 .. list-table::
@@ -84,6 +84,7 @@ Larger last stages (40/20 um behind 48/24 or 56/28 um) did not change them by
 more than 1 ps, because the input edge of the last stage sets them. "Gate
 driver skew and edges" gives the taper width that this corner needs.
 
-At ss_cold the trim code cannot go below 0, and code 0 gives 240 ps at
-1.11 V. The window is therefore 231 ps at 1.32 V and 229 ps at 0.90 V, inside
-the limits but at the top of the 200 +-30 ps aim.
+At ss_cold the trim code cannot go below 0. After the resize for matching
+(see "Window spread under mismatch at ss_cold") code 0 gives 217 ps at 1.32 V
+and 242 ps at 0.90 V, inside the limits, and the longer window there keeps the
+narrowest mismatch samples above 185 ps.
