@@ -1,5 +1,8 @@
 power: whole channel at a 100 MHz window rate
 
+* The power row sits close to its limit, so this deck keeps the tighter tolerance.
+.option reltol=1e-4
+
 .include $ROOT/cells/channel.spice
 
 * supplies

@@ -1,5 +1,8 @@
 window bench, clock to gate driver with the gated ring as load
 
+* The 10-90% edges near 13 ps need a tighter tolerance than the count benches.
+.option reltol=1e-4
+
 * supplies
 VQ vddq 0 {vdd}
 VR vrail 0 {vrail}
