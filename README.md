@@ -22,37 +22,39 @@ CLK --> delay_line --CLKD--> one_shot --S/SB--> level_shifter (start) --SR--+
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on
-2026-12-24 (`signoff run signoff/droop_probe.toml` and
-`signoff run signoff/gated_ring.toml`, 36 minutes on 8 cores), which ended
-SIGNOFF PASS for gated_ring and SIGNOFF OPEN for droop_probe. The gated ring
+The figures below come from the second clean-clone run of `bash .ci/run` on
+2026-12-24 (`signoff run signoff/gated_ring.toml` and
+`signoff run signoff/droop_probe.toml`), which ended SIGNOFF PASS for
+gated_ring and SIGNOFF OPEN for droop_probe. The gated ring
 core is the extracted layout (capacitance only) in every bench; every other
 block is its schematic, with junction areas and estimated wire loads. Each row
 is measured at tt (27 C), ss_cold (-20 C, VDDQ 1.08 V) and ff_hot (100 C,
 VDDQ 1.32 V) unless it says otherwise, and is given as VRAIL 0.90 V / 1.32 V
 where it has both rail ends. The trim code is the one whose window is nearest
-200 ps at VRAIL 1.11 V: 0 at tt, 0 at ss_cold and 1 at ff_hot.
+200 ps at VRAIL 1.11 V: the window bench picks 0 at tt, 0 at ss_cold and 2
+at ff_hot. At tt the codes 0 and 1 lie almost equally far from 200 ps, and the
+match bench, which measures an earlier window, picks 1.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| gated_count_match (match.count_error) | at most 2 toggles | 0 / 1 | 1 / 1 | 0 / 0 | met |
-| count_match_mismatch (match.within_2), ss_cold, 0.90 V, 30 samples | at least 0.96 | | 0.70 (21 of 30; 5 opened no window) | | open |
-| count_monotonic (steps.min_rise_counts), tt | at least 1 count | 1 (7, 9, 10, 12, 14, 15, 17, 19) | | | met |
-| window_width (window.width_ps) | 150 to 250 ps | 215.6 / 195.0 | 228.9 / 230.6 | 209.3 / 188.5 | met |
-| window_edges (window.edge_ps) | at most 30 ps | 26.6 / 13.2 | 34.6 / 13.9 | 22.0 / 12.7 | open at ss_cold, 0.90 V |
-| power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 250.2 (VDDQ 54.2, VRAIL 196.0) | | | met |
+| gated_count_match (match.count_error) | at most 2 toggles | 1 / 0 | 1 / 0 | 0 / 0 | met |
+| count_match_mismatch (match.within_2), ss_cold, 0.90 V, 30 samples | at least 0.96 | | 1.00 (30 of 30; windows 189 to 272 ps, largest error 2) | | met |
+| count_monotonic (steps.min_rise_counts), tt | at least 1 count | 1 (8, 9, 11, 12, 14, 16, 18, 19) | | | met |
+| window_width (window.width_ps) | 150 to 250 ps | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | met |
+| window_edges (window.edge_ps) | at most 30 ps | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | open at ss_cold, 0.90 V |
+| power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 295.4 (VDDQ 57.1, VRAIL 238.3) | | | met |
 | function_typical (chain.count_error), tt | at most 2 toggles | 0 / 0 | | | met |
 | function_readout (chain.readout_error) | 0 counts | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| startup (startup.count_error), both supply orders | at most 2 toggles | 0, 0 | 2, 1 | 0, 0 | met |
+| startup (startup.count_error), both supply orders | at most 2 toggles | 0, 0 | 1, 0 | 0, 0 | met |
 | sequencer_bench (seq_bench.failures) | 0 | 0 | | | met |
 | sequencer_reset (seq_bench.reset_unknown_bits) | 0 | 0 | | | met |
 | core_count_match (core.count_error), gated_ring.toml, extracted core | at most 2 toggles | 1 / 0 | 1 / 1 | 0 / 1 | met |
 | hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | 0 | 0 | 0 | printed only |
-| reference_length (own row, match.reference_error_ps) | -3 to 3 ps | -0.03 / -0.10 | -0.12 / 0.07 | -0.11 / -0.03 | met |
-| rail_step_match (own row, rail_step.count_error) | at most 2 toggles | 2 | 1 | 2 | met |
+| reference_length (own row, match.reference_error_ps) | -3 to 3 ps | 0.09 / 0.01 | 0.05 / 0.02 | -0.13 / 0.00 | met |
+| rail_step_match (own row, rail_step.count_error) | at most 2 toggles | 2 | 0 | 2 | met |
 | second_burst_match (own row, second_burst.count_error), tt, from three held edges | at most 2 toggles | 0 / 0 | | | met |
-| delay_step (own row, delay_line.step_min_ps) | at least 1 ps | 42.3 | 59.1 | 24.1 | met |
-| delay_range (own row, delay_line.range_ps) | at least 1000 ps | 1485 | 2547 | 1024 | met |
+| delay_step (own row, delay_line.step_min_ps) | at least 1 ps | 42.4 | 59.2 | 23.9 | met |
+| delay_range (own row, delay_line.range_ps) | at least 1000 ps | 1485 | 2547 | 1025 | met |
 | model_voltage_error, model_agreement, insensitive_range | | | | | open: the model is not built |
 | flow_clock, flow_setup_slack, flow_hold_slack, flow_route_violations | | | | | open: the flow is not built |
 
@@ -67,10 +69,10 @@ a slipped decimal point) is caught by window_width.
 
 The chain bench prints the CLKD-to-CNT delays that the sequencer's
 constraints will take, from the earliest first change to the latest last
-change of CNT after a capturing CLKD edge: 0.14 to 1.50 ns at tt, 0.26 to
-1.93 ns at ss_cold and 0.08 to 1.82 ns at ff_hot. At ss_cold, 1.32 V, and
-ff_hot, 0.90 V, the latest change comes after the 1.8 ns that the plan
-budgets, so the capture filter is relied on there. The free-running drawn core runs at 1.26 GHz at tt,
+change of CNT after a capturing CLKD edge: 0.16 to 1.46 ns at tt, 0.45 to
+1.93 ns at ss_cold and 0.03 to 1.76 ns at ff_hot. At ss_cold, both rail ends,
+the latest change comes after the 1.8 ns that the plan budgets, so the capture
+filter is relied on there. The free-running drawn core runs at 1.26 GHz at tt,
 1.2 V (1.43 GHz as a schematic without wiring), below the plan's first band of
 2.1 to 2.4 GHz; the design note "Ring slower than planned" gives the reason.
 
@@ -95,7 +97,7 @@ continuous reference and the window at the ring's gates:
     make rtl layout && signoff sim signoff/droop_probe.toml chain --corner tt
 
 Run the tests (the counting code's unit tests, the sequencer's Icarus bench and
-both sign-off configurations, about 35 minutes on 8 cores):
+both sign-off configurations, about 25 minutes on 8 cores):
 
     make test
 
@@ -145,29 +147,30 @@ named above, on 8 busy cores.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| match (6 corner points and 30 mismatch samples) | 36 | 3.2 | 116 |
-| chain | 6 | 6.7 | 40 |
-| steps (eight rail steps) | 8 | 3.8 | 30 |
-| startup | 3 | 5.7 | 17 |
-| second_burst | 2 | 5.9 | 12 |
-| rail_step | 3 | 3.2 | 10 |
-| hold (1 us hold, clock stopped in the hold) | 3 | 3.1 | 9 |
-| delay_line | 3 | 2.6 | 8 |
-| power | 1 | 3.1 | 3 |
-| window | 6 | 0.3 | 2 |
-| whole droop_probe `signoff run` (working tree) | | | 223 CPU-minutes (user), 31 minutes on 8 cores |
-| whole gated_ring `signoff run` (DRC, LVS, core bench, fault) | | | 6 CPU-minutes, 5 minutes on 2 cores |
-| whole clean-clone `bash .ci/run` | | | 263 CPU-minutes (user), 36 minutes on 8 cores |
+| match (6 corner points and 30 mismatch samples) | 36 | 2.0 | 72 |
+| chain | 6 | 3.5 | 21 |
+| steps (eight rail steps) | 8 | 1.9 | 15 |
+| startup | 3 | 3.7 | 11 |
+| second_burst | 2 | 3.0 | 6 |
+| hold (1 us hold, clock stopped in the hold) | 3 | 1.9 | 6 |
+| delay_line | 3 | 1.8 | 6 |
+| rail_step | 3 | 1.7 | 5 |
+| window (reltol 1e-4) | 6 | 0.4 | 3 |
+| power (reltol 1e-4) | 1 | 2.9 | 3 |
+| whole droop_probe `signoff run` (working tree) | | | 136 CPU-minutes (user), 18.5 minutes on 8 cores |
 
-No single run takes more than 8 minutes. The whole CI run is over the aim of
-240 CPU-minutes (30 minutes on 8 cores), and the match bench's 36 runs are
-the largest share.
+The benches run at ngspice's default reltol (1e-3). Against 1e-4 it cuts the
+CPU time by a third or more (one match deck took 111 s against 169 s), and in
+a whole run at each tolerance it moved two gated counts by one toggle and the
+windows by under 1 ps, but the window edges near 13 ps by up to 2 ps, so the
+window and power decks keep 1e-4. No single run takes more than 4 minutes.
 
 ## Still open
 
 The list that CI prints is `signoff/pending`. At ss_cold, VRAIL 0.90 V, the
-window's slowest edge is 34.6 ps against 30 ps, and mismatch spreads the
-window from 148 to 312 ps, so count_match_mismatch reaches 21 of 30 samples.
-The error model, the sequencer's OpenROAD flow, the datasheet and the model
-and logic faults are not built yet. CI takes 36 minutes, over its 30-minute
-aim.
+window's slowest edge is 33.8 ps against 30 ps. Three recorded attempts did
+not close it, and a taper that would close it does not fit under the power
+limit, since the channel now takes 295 uW of 300 uW (design notes "Gate driver
+skew and edges" and "Window spread under mismatch at ss_cold"). The error
+model, the sequencer's OpenROAD flow, the datasheet and the model and logic
+faults are not built yet.
