@@ -5,7 +5,7 @@
 * Level chains and window gates are sized for matching. At ss_cold, VRAIL
 * 0.90 V, a threshold offset in a chain moves a window edge by the offset
 * over the input slope, and at half these widths mismatch spread the window
-* by 40 ps (sigma) and lost ENB in some samples.
+* by 30 to 60 ps (sigma) and lost ENB in some samples.
 
 * start level for the NAND
 * sa1 is the smaller stage, so that two stages from SR take as long as sb1
@@ -50,8 +50,8 @@ XMwp2 wb pb3 VRAIL VRAIL sg13_lv_pmos w=11u l=0.13u ng=6 as=2.64p ad=2.09p ps=17
 XMvp1 w sb1 vp VRAIL sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMvp2 vp pa2 VRAIL VRAIL sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMvn1 w sb1 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
-* vn2 closes the NOR window; 7 um left EN late by 10 ps at ss_cold, 10 um
-* left it early by 12 ps
+* vn2 closes the NOR window; at ss_cold, 0.90 V, 7 um left EN closing 10.6 ps
+* late, and 10 um gave 11.7 ps of skew
 XMvn2 w pa2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * align w and wb

@@ -11,14 +11,14 @@ the clear was not the cause.
 
 The spread comes from the path between the shifters and the window gates. The
 window at the shifter outputs (SR rising to PR rising) spread by only 7 to
-8 ps (sigma), but at EN and ENB it spread by 35 to 60 ps. In the slow corner
+8 ps (sigma), but at EN and ENB it spread by 30 to 60 ps. In the slow corner
 at 0.90 V the level chains have edges of 100 ps or more, so a threshold
 offset of one chain stage moves a window edge by the offset over the input
 slope. A run that shifted the gate of one device at a time by its own
 threshold sigma (taken as 5 mV um over the root of its area) ranked the
-devices. The first NMOS of each level chain (pa1n, sa1n and pb1n, 1.2 to
+devices, on a driver whose chains and gates were already twice as wide. The first NMOS of each level chain (pa1n, sa1n and pb1n, 1.2 to
 2 um) moved the window by 10 to 26 ps each, the shifter's output pull-ups
-(1.3 and 1 um) by 10 to 15 ps, and the one-shot's stop detector NMOS (1 um)
+(1.3 and 1 um) by 8 to 15 ps, and the one-shot's stop detector NMOS (1 um)
 by 13 to 18 ps. The taper stages moved it by less than 5 ps.
 
 Fix
@@ -36,8 +36,8 @@ Fix
   code 0 at tt and ss_cold and code 2 at ff_hot.
 
 The match bench at ss_cold with 30 samples (``signoff sim
-signoff/droop_probe.toml match --corner ss_cold --samples 30``, schematic
-blocks and the extracted ring) gave 30 of 30 samples within 2 toggles. The
+signoff/droop_probe.toml match --corner ss_cold --samples 30`` at reltol
+1e-4, schematic blocks and the extracted ring) gave 30 of 30 samples within 2 toggles. The
 windows spread from 188 to 271 ps (sigma 16.7 ps) and the largest count error
 was 2. The power bench gives 295 uW at tt, 1.2 V and 100 MHz, against the
 limit of 300 uW, so the driver has no room left to grow.
