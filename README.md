@@ -22,7 +22,7 @@ CLK --> delay_line --CLKD--> one_shot --S/SB--> level_shifter (start) --SR--+
 
 ## Results
 
-The figures below come from the second clean-clone run of `bash .ci/run` on
+The figures below come from a clean-clone run of `bash .ci/run` on
 2026-12-24 (`signoff run signoff/gated_ring.toml` and
 `signoff run signoff/droop_probe.toml`), which ended SIGNOFF PASS for
 gated_ring and SIGNOFF OPEN for droop_probe. The gated ring
@@ -147,23 +147,24 @@ named above, on 8 busy cores.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| match (6 corner points and 30 mismatch samples) | 36 | 2.0 | 72 |
-| chain | 6 | 3.5 | 21 |
-| steps (eight rail steps) | 8 | 1.9 | 15 |
-| startup | 3 | 3.7 | 11 |
-| second_burst | 2 | 3.0 | 6 |
-| hold (1 us hold, clock stopped in the hold) | 3 | 1.9 | 6 |
-| delay_line | 3 | 1.8 | 6 |
-| rail_step | 3 | 1.7 | 5 |
-| window (reltol 1e-4) | 6 | 0.4 | 3 |
-| power (reltol 1e-4) | 1 | 2.9 | 3 |
-| whole droop_probe `signoff run` (working tree) | | | 136 CPU-minutes (user), 18.5 minutes on 8 cores |
+| match (6 corner points and 30 mismatch samples) | 36 | 2.1 | 75 |
+| chain | 6 | 3.8 | 23 |
+| steps (eight rail steps, four at a time) | 8 | 2.1 | 17 |
+| startup | 3 | 4.0 | 12 |
+| second_burst | 2 | 3.3 | 7 |
+| hold (1 us hold, clock stopped in the hold) | 3 | 2.0 | 6 |
+| delay_line | 3 | 2.0 | 6 |
+| rail_step | 3 | 1.8 | 5 |
+| window (reltol 1e-4) | 6 | 0.6 | 4 |
+| power (reltol 1e-4) | 1 | 2.7 | 3 |
+| whole droop_probe `signoff run` | | | 20 minutes on 8 cores |
+| whole clean-clone `bash .ci/run` (both configurations, unit tests, sequencer bench) | | | 153 CPU-minutes (user), 21 minutes on 8 cores |
 
 The benches run at ngspice's default reltol (1e-3). Against 1e-4 it cuts the
 CPU time by a third or more (one match deck took 111 s against 169 s), and in
 a whole run at each tolerance it moved two gated counts by one toggle and the
 windows by under 1 ps, but the window edges near 13 ps by up to 2 ps, so the
-window and power decks keep 1e-4. No single run takes more than 4 minutes.
+window and power decks keep 1e-4. No single run takes more than 5 minutes.
 
 ## Still open
 
