@@ -5,7 +5,7 @@ VVP      ?= vvp
 IVFLAGS  ?= -g2012 -Wall
 BUILD    := build
 
-.PHONY: all rtl seq-test unit signoff test clean layout
+.PHONY: all rtl seq-test unit signoff test clean layout flow core-sweep
 
 all: rtl
 
@@ -24,6 +24,15 @@ signoff: rtl layout
 	@cat signoff/pending
 
 test: unit seq-test signoff
+
+flow:
+	python3 flow/run.py
+
+# The model's lock widths against a sweep of the core at tt, outside CI
+core-sweep:
+	signoff sim signoff/droop_probe.toml model --corner tt --out $(BUILD)/core_sweep
+	SPICE_USERINIT_DIR=$(CURDIR)/$(BUILD)/core_sweep/spice PDK=ihp-sg13g2 \
+	  python3 model/core_sweep.py $(BUILD)/core_sweep/spec/model/tt
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gated_ring.py

@@ -26,20 +26,23 @@ second round, on the first cut and the revised window, added the last seven.
        otherwise keeps the previous CNT. Two captures follow the last window.
      - ``make seq-test`` (every ripple intermediate at the capture edge);
        function_readout at every corner and rail end; the chain bench prints
-       the CLKD-to-CNT delays (``clkd_cnt_min_ns``, ``clkd_cnt_max_ns``).
+       the CLKD-to-CNT delays (``clkd_cnt_min_ns``, ``clkd_cnt_max_ns``), and
+       the flow bench times CNT with them (flow_setup_slack, flow_hold_slack).
    * - Reset during a burst stops CLKD, so synchronous clk_d registers keep ARM
        high and a half-full accumulator, and every later code is off by one.
      - high
      - Every clk_d register resets asynchronously from ``rst_n``, released
        through two clk_d flops. Both ends of each toggle reset alike.
-     - ``make seq-test`` (reset in the middle of a burst, then a fresh burst).
-       The sequencer_reset row is pending with the full bench.
+     - ``make seq-test`` (reset in the middle of a burst, then a fresh burst);
+       sequencer_reset row.
    * - The power row cannot see the sequencer, which runs as RTL in ngspice,
        yet its flops take about 150 uW at 100 MHz.
      - high
-     - The power row measures the channel's transistors. The sequencer gates
-       its wide registers with enables and is to be estimated by the flow.
-     - power bench. The flow's estimate is pending.
+     - The power row measures the channel's transistors. The sequencer's
+       power is estimated by the flow and given beside it. The estimate is far
+       over the 40 uW budget, because neither clock is gated yet (design note
+       "Sequencer timing in the stock flow").
+     - power bench; the flow bench's ``power_uw`` (no row).
    * - dt of 8 ps at the top of the ring band fails gated_count_match at
        1.32 V (64 x 2.95 GHz x 8 ps is 1.5 toggles, plus rounding).
      - medium
@@ -72,7 +75,8 @@ second round, on the first cut and the revised window, added the last seven.
        1.1 counts can read 0 by rounding.
      - medium
      - Every rail step starts from the cleared ring.
-     - steps bench (count_monotonic). The model's part is pending.
+     - steps bench (count_monotonic, and model_agreement, where the model
+       starts from the phase that the cleared ring opens at).
    * - At 2.0 GHz and a 170 ps window the last step rises 1.02 counts, so
        0.15 ps of rail-dependent window change breaks count_monotonic.
      - medium
@@ -147,16 +151,20 @@ second round, on the first cut and the revised window, added the last seven.
      - The enables and transmission gates were resized until the mean kick on
        the h nodes is within 4 mV at every corner (design note "Enable charge
        on the held nodes"). The core bench prints ``held_step_mv``. The model
-       over one ring period is part of the model's work.
-     - core bench (``held_step_mv``, no row). The model's rows and the
-       recorded core sweep are pending with the model.
+       over one ring period takes the measured error of one window against
+       the phase at which it opens (design note "Window error in the ring
+       model").
+     - core bench (``held_step_mv``, no row); model bench
+       (model_voltage_error, insensitive_range); ``make core-sweep``, recorded
+       in the note "Lock widths against the core".
    * - The W = 2 tau lock falls near 1.30 to 1.32 V at tt, inside the top
        60 mV step, which rose by one count in the first cut.
      - medium
      - The rise is budgeted with the widest lock in the step taken off, and
        the balance above narrows the lock.
-     - steps bench (count_monotonic). The 5 mV core sweep from 1.26 to 1.32 V
-       is pending with the model.
+     - steps bench (count_monotonic); ``make core-sweep`` (2 mV steps, 5 mV
+       from 1.26 to 1.32 V), recorded in the note "Lock widths against the
+       core".
    * - The new parts added naively bring the sign-off to about 305
        CPU-minutes, over the 240 that a 30-minute CI on 8 cores allows.
      - medium

@@ -161,77 +161,90 @@ module sequencer (
   // Burst state machine
   logic [2:0]  burst_state;
   logic [15:0] remaining;
+  logic        remaining_zero;
   logic        arm_request;
   logic        run_request;
   logic        load;
   logic        tally;
 
-  assign load  = burst_state == BURST_SETTLE && remaining == 16'd0;
+  // Keep remaining == 0 in a register of its own, set a cycle ahead, so the
+  // 16-bit compare stays off the paths into the counters and the accumulator
+  assign load  = burst_state == BURST_SETTLE && remaining_zero;
   assign tally = burst_state == BURST_COUNT
-              || (burst_state == BURST_DRAIN && remaining != 16'd0);
+              || (burst_state == BURST_DRAIN && !remaining_zero);
 
   always_ff @(posedge clk_d or negedge reset_d_n)
     if (!reset_d_n) begin
-      burst_state <= BURST_IDLE;
-      remaining   <= '0;
-      arm_request <= 1'b0;
-      run_request <= 1'b0;
-      start_seen  <= 1'b0;
-      done_toggle <= 1'b0;
+      burst_state    <= BURST_IDLE;
+      remaining      <= '0;
+      remaining_zero <= 1'b1;
+      arm_request    <= 1'b0;
+      run_request    <= 1'b0;
+      start_seen     <= 1'b0;
+      done_toggle    <= 1'b0;
     end else begin
       case (burst_state)
         BURST_IDLE:
           if (start_d_sync[1] != start_seen) begin
-            start_seen  <= start_d_sync[1];
-            arm_request <= 1'b1;
-            run_request <= 1'b0;
-            remaining   <= CLEAR_WINDOWS - 16'd1;
-            burst_state <= BURST_CLEAR;
+            start_seen     <= start_d_sync[1];
+            arm_request    <= 1'b1;
+            run_request    <= 1'b0;
+            remaining      <= CLEAR_WINDOWS - 16'd1;
+            remaining_zero <= 1'b0;
+            burst_state    <= BURST_CLEAR;
           end
 
         // Raise RUN with the ring held, then wait two captures for CNT to settle
         BURST_CLEAR:
-          if (remaining == 16'd0) begin
-            arm_request <= 1'b0;
-            run_request <= 1'b1;
-            remaining   <= 16'd2;
-            burst_state <= BURST_SETTLE;
+          if (remaining_zero) begin
+            arm_request    <= 1'b0;
+            run_request    <= 1'b1;
+            remaining      <= 16'd2;
+            remaining_zero <= 1'b0;
+            burst_state    <= BURST_SETTLE;
           end else begin
-            remaining <= remaining - 16'd1;
+            remaining      <= remaining - 16'd1;
+            remaining_zero <= remaining == 16'd1;
           end
 
         BURST_SETTLE:
-          if (remaining == 16'd0) begin
+          if (remaining_zero) begin
             if (windows == 16'd0) begin
-              remaining   <= 16'd3;
-              burst_state <= BURST_DRAIN;
+              remaining      <= 16'd3;
+              remaining_zero <= 1'b0;
+              burst_state    <= BURST_DRAIN;
             end else begin
-              arm_request <= 1'b1;
-              remaining   <= windows - 16'd1;
-              burst_state <= BURST_COUNT;
+              arm_request    <= 1'b1;
+              remaining      <= windows - 16'd1;
+              remaining_zero <= windows == 16'd1;
+              burst_state    <= BURST_COUNT;
             end
           end else begin
-            remaining <= remaining - 16'd1;
+            remaining      <= remaining - 16'd1;
+            remaining_zero <= remaining == 16'd1;
           end
 
         // ARM is requested for exactly as many cycles as windows
         BURST_COUNT:
-          if (remaining == 16'd0) begin
-            arm_request <= 1'b0;
-            remaining   <= 16'd3;
-            burst_state <= BURST_DRAIN;
+          if (remaining_zero) begin
+            arm_request    <= 1'b0;
+            remaining      <= 16'd3;
+            remaining_zero <= 1'b0;
+            burst_state    <= BURST_DRAIN;
           end else begin
-            remaining <= remaining - 16'd1;
+            remaining      <= remaining - 16'd1;
+            remaining_zero <= remaining == 16'd1;
           end
 
         // Two more captures after the last window, then report
         BURST_DRAIN:
-          if (remaining == 16'd0) begin
+          if (remaining_zero) begin
             run_request <= 1'b0;
             done_toggle <= ~done_toggle;
             burst_state <= BURST_IDLE;
           end else begin
-            remaining <= remaining - 16'd1;
+            remaining      <= remaining - 16'd1;
+            remaining_zero <= remaining == 16'd1;
           end
 
         default:
@@ -249,12 +262,21 @@ module sequencer (
       run <= run_request;
     end
 
-  // Capture CNT once per edge
+  // Capture CNT at every rising edge in a pair of latches
+  // CNT is steady for only about 0.1 ns around the rising edge, less than a
+  // flip-flop's setup plus hold at the slow corner. The latch that closes on
+  // the rising edge samples it, and the second latch holds the sample until
+  // the next rising edge. The flow clocks both from a short branch of clk_d.
+  logic [3:0] cnt_sample;
   logic [3:0] cnt_capture;
 
-  always_ff @(posedge clk_d or negedge reset_d_n)
-    if (!reset_d_n)                       cnt_capture <= '0;
-    else if (burst_state >= BURST_SETTLE) cnt_capture <= cnt;
+  always_latch
+    if (!reset_d_n)  cnt_sample <= '0;
+    else if (!clk_d) cnt_sample <= cnt;
+
+  always_latch
+    if (!reset_d_n) cnt_capture <= '0;
+    else if (clk_d) cnt_capture <= cnt_sample;
 
   // Filter the step and accumulate
   logic [3:0]  cnt_previous;
@@ -264,10 +286,11 @@ module sequencer (
   logic [3:0]  accumulator_low;
   logic [15:0] accumulator_high;
 
-  // A step above 3 is a read inside the counter's ripple, so it is dropped
+  // A step above 3 is a read inside the counter's ripple, so it is dropped.
+  // Only a kept step is added, so the sum takes its two low bits alone.
   assign step       = cnt_capture - cnt_previous;
   assign step_valid = step[3:2] == 2'b00;
-  assign low_sum    = {1'b0, accumulator_low} + {1'b0, step};
+  assign low_sum    = {1'b0, accumulator_low} + {3'b000, step[1:0]};
 
   always_ff @(posedge clk_d or negedge reset_d_n)
     if (!reset_d_n) begin
@@ -281,11 +304,20 @@ module sequencer (
       accumulator_low <= low_sum[3:0];
     end
 
-  // Clock the upper bits only on a carry
+  // Clock the upper bits only on a carry, one capture after it
+  // The carry is registered to keep the step filter and the 16-bit increment
+  // in separate cycles. The last carry lands on the edge that toggles done,
+  // so it is in the accumulator before done crosses into the clk domain.
+  logic carry;
+
   always_ff @(posedge clk_d or negedge reset_d_n)
-    if (!reset_d_n)                             accumulator_high <= '0;
-    else if (load)                              accumulator_high <= '0;
-    else if (tally && step_valid && low_sum[4]) accumulator_high <= accumulator_high + 16'd1;
+    if (!reset_d_n) carry <= 1'b0;
+    else            carry <= tally && step_valid && low_sum[4];
+
+  always_ff @(posedge clk_d or negedge reset_d_n)
+    if (!reset_d_n)  accumulator_high <= '0;
+    else if (load)   accumulator_high <= '0;
+    else if (carry)  accumulator_high <= accumulator_high + 16'd1;
 
   assign accumulator = {accumulator_high, accumulator_low};
 

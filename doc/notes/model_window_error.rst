@@ -1,0 +1,121 @@
+Window error in the ring model
+==============================
+
+The error model advances the ring's phase over one period (six transitions)
+once a window, as a circle map. Its per-window error came out wrong in the first
+three forms of the characterisation runs, and the count rule of the first map
+was wrong too. This note gives each failure, its cause and the fix, with the
+runs that showed it (``signoff sim signoff/droop_probe.toml model --corner tt``
+and the steps bench at tt, extracted core, other blocks as schematics).
+
+Hold error between free-running stretches
+-----------------------------------------
+
+The first runs closed a free-running stretch at a chosen phase, held it for
+1.8 ns and read the phase of the next stretch. This hold error reached 40 ps
+peak to peak at tt, 0.90 V, against the plan's budget of about 3 ps, and the
+map built from it locked over 29 mV near 0.975 V (the window one stage delay
+long). It also left the model's 64-window counts one above the transistors' at
+most rail steps.
+
+Cause: the channel's window (200 to 230 ps) is shorter than one stage delay at
+the low rail, so the ring never settles inside it. A hold after a long stretch
+does not show what a short window does to the held nodes.
+
+Fix: the runs now measure windows of the channel's own width at the gates.
+
+A sequence of windows and stretches
+-----------------------------------
+
+The second form ran, in one transient, a stretch, one window of the channel's
+width, the next stretch and so on, with the stretch lengths chosen to step the
+phase by 1/24 of a period. The closing phases did not step. At 0.90 V all 24
+windows opened at phase 0.63 to 0.64, and at 1.11 and 1.32 V they bunched in
+three groups.
+
+Cause: the windows' own errors pulled the sequence onto a few phases, the
+same locking that the model is meant to find.
+
+Fix: every measured window now follows a stretch that starts from the cleared
+ring, so its phase is set by the stretch length alone (block runs).
+
+Windows after a long stretch
+----------------------------
+
+The third form measured one window after a stretch from the cleared ring. The
+model's 64-window counts at tt were still one or two above the transistors'.
+
+Cause: a window that follows a stretch starts from a ring that ran long enough
+to settle, which the channel's windows never do.
+
+Fix: each block now runs two windows of the channel's width after the stretch.
+The first leaves the ring held as the channel leaves it. The error of the
+second, against the phase at which it opens, is the one the model takes.
+Every window opens at the phase where the one before it closed, so timing
+gives the opening and closing errors as one sum against the opening phase. The
+model carries that sum as e_open, with e_close zero.
+
+TAP rises in the jumps
+----------------------
+
+The first map counted a TAP rise for every forward jump over phase 0 at a
+window edge, and a second rise after every backward jump. With the measured
+errors this gave counts of 831 and 994 among neighbours near 1220 and 830,
+and rail errors up to 213 mV (tt) and 89 mV (ff_hot) after calibration.
+
+Cause: a phase that jumps back over 0 and runs forward again was counted
+twice, and near a lock the map repeats such a step in every few windows.
+
+Fix: the count is the number of whole periods between the first and the last
+phase of the record, which is what the counter holds after many windows. The
+calibrated error fell to 1.2 mV rms at tt and 1.0 mV at ff_hot.
+
+Remaining difference from the transistors
+-----------------------------------------
+
+The model's 64-window counts at tt stay one above the steps bench's at most
+rail steps and two above at 1.32 V (9, 10, 12, 13, 15, 17, 19, 21 against 8, 9,
+11, 12, 14, 16, 18, 19). Two measured inputs account for it. A bench run of 64
+windows formed by the driver from bench sources, of the same width at the
+gates, counted 9 at 0.96 V and 20 at 1.32 V: one count above the steps bench at
+1.32 V, whose windows come from the one-shot. The model, from the same bench
+windows, counted one more again. The windows from the one-shot therefore run
+the ring for less time than bench windows of equal width at EN, and the two-
+window blocks still leave the model about 0.004 periods a window ahead. Neither
+was corrected in the model.
+
+Planted faults that the model's rows do not catch
+-------------------------------------------------
+
+A planted circuit fault is meant to move a figure of the model until a row
+fails. Five sizing slips were run against a copy of the tree, the ring slips
+drawn and extracted like the product (``signoff sim signoff/droop_probe.toml
+model`` at tt, and at ff_hot for the fourth, the one-shot slip through the
+steps and window benches at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - What moved
+     - Calibrated error (mV rms)
+   * - stage 1 transmission-gate NMOS at 1.56 um for 0.78 um
+     - widest insensitive range 10.5 mV
+     - 0.91 at tt
+   * - stage 1 transmission-gate PMOS at 0.15 um for 0.82 um
+     - widest insensitive range 11 mV
+     - 0.96 at tt
+   * - ENB taper's last NMOS at 1.6 um for 16 um
+     - window error -0.07 to -0.25 periods, mostly a shorter window
+     - 0.99 at tt
+   * - stage 1 transmission gate at 0.15 um on both devices
+     - widest insensitive range 8 and 12.5 mV
+     - 0.76 at tt, 0.87 at ff_hot
+   * - one-shot RC discharge NMOS at 0.2 um for 2 um
+     - model_diff_counts 1 at tt (2 in the clean design)
+     - not run
+
+None failed a row. The per-corner calibration takes up a change of the mean
+window, and none of the slips made the phase-dependent part of the window
+error much larger than in the clean design, where it is already 35 to 40 ps
+peak to peak. The fault stays listed in ``signoff/pending``.

@@ -172,6 +172,17 @@ The list that CI prints is `signoff/pending`. At ss_cold, VRAIL 0.90 V, the
 window's slowest edge is 33.8 ps against 30 ps. Three recorded attempts did
 not close it, and a taper that would close it does not fit under the power
 limit, since the channel now takes 295 uW of 300 uW (design notes "Gate driver
-skew and edges" and "Window spread under mismatch at ss_cold"). The error
-model, the sequencer's OpenROAD flow, the datasheet and the model and logic
-faults are not built yet.
+skew and edges" and "Window spread under mismatch at ss_cold").
+
+The error model (`model/`, the model bench), the sequencer's OpenROAD flow
+(`flow/`, `make flow`) and the logic fault are built, but no whole `signoff
+run` has been made with them yet, so the results table above does not yet hold
+their rows. Single-bench runs at one corner each
+(`signoff sim signoff/droop_probe.toml BENCH --corner C`) gave a calibrated
+rail error of 0.79 to 1.2 mV rms at tt, 1.5 mV at ss_cold and 1.0 mV at
+ff_hot, model_diff_counts 2 at tt, and from the flow a 2.0 ns clock with
+0.000 ns setup and 0.011 ns hold slack, no routing violation, 12434 um2 of
+cells and a power estimate of 1444 uW at 100 MHz, far over the 40 uW budget
+because neither clock is gated. The planted circuit fault on the model, the
+datasheet's figures and plots, and the recorded core sweep are still open
+(design note "Window error in the ring model").
