@@ -5,7 +5,7 @@ VVP      ?= vvp
 IVFLAGS  ?= -g2012 -Wall
 BUILD    := build
 
-.PHONY: all rtl seq-test unit signoff test clean layout flow core-sweep
+.PHONY: all rtl seq-test unit signoff test clean layout flow core-sweep plots
 
 all: rtl
 
@@ -27,6 +27,9 @@ test: unit seq-test signoff
 
 flow:
 	python3 flow/run.py
+
+plots:
+	python3 doc/plots.py $(BUILD)/signoff/droop_probe
 
 # The model's lock widths against a sweep of the core at tt, outside CI
 core-sweep:
