@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from phase import wrap
+
 # Static rail sweep and record
 SWEEP_FIRST = 0.90
 SWEEP_LAST = 1.32
@@ -21,11 +23,6 @@ MIN_PHASES = 6
 MAX_GAP = 0.25
 
 JITTER_SEED = 7
-
-
-def wrap(phase):
-    """Phase difference folded into -0.5 to 0.5 periods."""
-    return (np.asarray(phase) + 0.5) % 1.0 - 0.5
 
 
 class ModelError(Exception):
