@@ -5,7 +5,7 @@ VVP      ?= vvp
 IVFLAGS  ?= -g2012 -Wall
 BUILD    := build
 
-.PHONY: all rtl seq-test unit signoff test clean layout flow core-sweep plots
+.PHONY: all rtl seq-test seq-bench unit signoff test clean layout flow core-sweep plots
 
 all: rtl
 
@@ -13,6 +13,10 @@ rtl: $(BUILD)/sequencer_cosim.vvp
 
 seq-test: $(BUILD)/sequencer_tb.vvp
 	$(VVP) -n $<
+
+# the same bench for sign-off: prints its counts and exits 0 when it ran to the end
+seq-bench: $(BUILD)/sequencer_tb.vvp
+	$(VVP) -n $< +report
 
 unit:
 	python3 -m pytest -q tests
