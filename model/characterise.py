@@ -26,7 +26,7 @@ HOLD_RAILS = (0.90, 1.11, 1.32)
 DRIFT_RAIL = 1.11
 
 # Phases of the window error over one ring period, and the holds
-PHASES = 12
+PHASES = 24
 DRIFT_PHASES = 6
 HOLD = 1.8e-9
 DRIFT_HOLD = 41.8e-9

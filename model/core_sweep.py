@@ -52,16 +52,32 @@ def core_run(folder, rail, ring, offset):
     final, _ = free.phase_at(readout[0], free.edge_times[inside], free.kinds[inside])
     tests = spans[4:4 + WINDOWS]
     start = float(np.interp(rail, ring.start_rails, ring.start)) % 1.0
-
-    # whole periods from the TAP rises in the counted windows, the rest from the readout
-    tap = phase.crossings(waves["time"], waves["v(tap)"], rail / 2, True)
-    # A crossing late in the last window reaches TAP only as the stretch opens
-    rises = int(np.sum((tap > tests[0][0]) & (tap < readout[0] + 0.25 * free.period)))
     measured = float(np.mean([closed - opened for opened, closed in tests]))
-    model = model_advance(ring, rail, measured, start)
-    print(f"rail {rail:.3f} V: {rises} rises, phase {start:.3f} to {final:.3f}", file=sys.stderr)
-    return {"rail": rail, "width": measured, "period": free.period, "start": start, "final": final,
-            "rises": rises, "advance": (rises + final - start) / WINDOWS, "model": model}
+    print(f"rail {rail:.3f} V: phase {start:.3f} to {final:.3f}", file=sys.stderr)
+    record = {"rail": rail, "width": measured, "period": free.period, "start": start, "final": final}
+    return compare(record, ring)
+
+
+def core_advance(record):
+    """Mean advance a window: the fraction from the readout, the whole periods from the nominal W/T.
+
+    Counting TAP rises left one period out at most rails, as the rise that
+    belongs to a phase crossing near the end comes late; a lock moves the
+    advance by far less than the half period over all the windows that the
+    nominal rounding can take up.
+    """
+    fraction = record["final"] - record["start"]
+    nominal = WINDOWS * record["width"] / record["period"]
+    whole = round(nominal - fraction)
+    return (whole + fraction) / WINDOWS
+
+
+def compare(record, ring):
+    """A core record with its advance and the model's over the same windows."""
+    record = dict(record)
+    record["advance"] = core_advance(record)
+    record["model"] = model_advance(ring, record["rail"], record["width"], record["start"])
+    return record
 
 
 def model_advance(ring, rail, width, start):
@@ -103,7 +119,8 @@ def nearest_fraction(value):
     return "-"
 
 
-def main(folder):
+def main(folder, again=False):
+    """Sweep the core, or with again=True compare its stored runs with the model once more."""
     folder = Path(folder)
     data = json.loads((folder / "characterisation.json").read_text())
     ring = ring_map.Ring(data)
@@ -113,9 +130,15 @@ def main(folder):
     offsets = [float(np.interp(rail, data["rails"], data["offset"])) for rail in rails]
     sweep_folder = folder / "core_sweep"
     sweep_folder.mkdir(exist_ok=True)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda job: core_run(sweep_folder, *job), [(rail, ring, offset) for rail, offset in
-                                                                             zip(rails, offsets)]))
+    if again:
+        stored = json.loads((folder / "core_sweep.json").read_text())
+        if [round(record["rail"], 4) for record in stored] != [round(rail, 4) for rail in rails]:
+            raise KeyError("the stored core runs are not at the sweep's rails")
+        results = [compare(record, ring) for record in stored]
+    else:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(lambda job: core_run(sweep_folder, *job),
+                                    [(rail, ring, offset) for rail, offset in zip(rails, offsets)]))
     (folder / "core_sweep.json").write_text(json.dumps(results, indent=1))
 
     # compare the locked ranges of the core and of the model
@@ -132,7 +155,7 @@ def main(folder):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(sys.argv[1]))
+        sys.exit(main(sys.argv[1], again="--again" in sys.argv[2:]))
     except (phase.PhaseError, ring_map.ModelError, KeyError, OSError) as error:
         print(f"core sweep: {error}", file=sys.stderr)
         sys.exit(1)

@@ -126,24 +126,29 @@ class Ring:
             self.rails = rails
             self.start_rails, self.start = rails, np.unwrap(2 * np.pi * np.array(data["start_phase"])) / (2 * np.pi)
 
-            # error of one window against the phase at which it opens, at each hold rail
+            # error of one window against the phase at which it closes, at each hold rail
             # The first window after a stretch leaves the ring held as the channel
             # leaves it, and the second window, from there, is the one measured.
             # Every window opens where the one before it closed, so timing gives
-            # the opening and closing errors as one sum against the opening phase.
+            # the opening and closing errors only as one sum. It is carried as
+            # e_close, at the opening phase plus W/T: against the closing phase the
+            # tables of the three hold rails agree, where against the opening phase
+            # their harmonics turn with W/T and cancel between the rails (design
+            # note "Window error in the ring model").
             self.hold_rails = np.array(data["hold_rails"], float)
             self.characterised_hold = float(data["hold_time"])
-            opening, held_phases = [], []
+            closing, held_phases = [], []
             for rail, single, pair in zip(self.hold_rails, data["single"], data["pair"]):
                 single, pair = np.array(single, float), np.array(pair, float)
                 if single.shape != pair.shape or np.any(np.abs(wrap(single[:, 0] - pair[:, 0])) > 0.01):
                     raise ModelError(f"rail {rail}: single and pair runs do not close at the same phases")
                 period = np.exp(self.period(rail))
                 held = (single[:, 0] + single[:, 2] / period + single[:, 1]) % 1.0
-                opening.append(PhaseTable(held, pair[:, 1] - single[:, 1]).values)
+                step = float(self.window(rail)) / period
+                closing.append(PhaseTable(held + step, pair[:, 1] - single[:, 1]).values)
                 held_phases.append(held)
-            self.open_tables = np.array(opening)
-            self.close_tables = np.zeros_like(self.open_tables)
+            self.close_tables = np.array(closing)
+            self.open_tables = np.zeros_like(self.close_tables)
 
             # drift per second of hold at the drift rail, from a longer hold before the second window
             drift = np.array(data["drift"], float)

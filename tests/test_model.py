@@ -123,10 +123,35 @@ def test_ring_reads_its_characterisation(tmp_path):
     assert ring.frequency_step(0.9)[()] == pytest.approx(210e-12 / 1.7e-9, rel=1e-9)
     # a longer hold that moves nothing leaves no drift
     assert np.allclose(ring.drift_table, 0, atol=1e-9)
-    # the second window's error, read at the phase where the first left the ring
+    # the second window's error, carried at the phase where it closes: the held
+    # phase plus W/T, not the held phase itself
+    step = 210e-12 / 1.7e-9
     theta = ring_map.GRID
-    expected = 0.001 * np.sin(2 * np.pi * theta)
-    assert np.max(np.abs(ring.open_tables[0] - expected)) < 2e-5
+    expected = 0.001 * np.sin(2 * np.pi * (theta - step))
+    assert np.max(np.abs(ring.close_tables[0] - expected)) < 2e-5
+    assert np.max(np.abs(ring.close_tables[0] - 0.001 * np.sin(2 * np.pi * theta))) > 5e-4
+    assert np.all(ring.open_tables == 0)
+
+
+def test_error_of_the_closing_phase_agrees_between_rails(tmp_path):
+    # an error set by the closing phase alone, at three rails whose W/T differ,
+    # gives one table at every rail; against the opening phase the tables would differ
+    data = characterisation()
+    periods = {0.90: 1.7e-9, 1.11: 1.7e-9 - 2.5e-9 * 0.21, 1.32: 1.7e-9 - 2.5e-9 * 0.42}
+    pairs = []
+    for rail in data["hold_rails"]:
+        step = 210e-12 / periods[rail]
+        pairs.append([[k / 24, 0.001 * np.sin(4 * np.pi * (k / 24 + 210e-12 / periods[rail] + step)), 420e-12]
+                      for k in range(24)])
+    data["pair"] = pairs
+    data["single"] = [[[k / 24, 0.0, 210e-12] for k in range(24)] for _ in data["hold_rails"]]
+    data["drift"] = [[k / 24, pairs[1][k][1], 420e-12] for k in range(0, 24, 2)]
+    path = tmp_path / "characterisation.json"
+    path.write_text(json.dumps(data))
+    ring = ring_map.load(path)
+    expected = 0.001 * np.sin(4 * np.pi * ring_map.GRID)
+    for table in ring.close_tables:
+        assert np.max(np.abs(table - expected)) < 1e-4
 
 
 @pytest.mark.parametrize("change", ["missing", "garbled", "not_finite"])

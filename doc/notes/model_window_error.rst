@@ -53,7 +53,7 @@ The first leaves the ring held as the channel leaves it. The error of the
 second, against the phase at which it opens, is the one the model takes.
 Every window opens at the phase where the one before it closed, so timing
 gives the opening and closing errors as one sum against the opening phase. The
-model carries that sum as e_open, with e_close zero.
+model first carried that sum as e_open, with e_close zero (see below).
 
 TAP rises in the jumps
 ----------------------
@@ -70,6 +70,38 @@ Fix: the count is the number of whole periods between the first and the last
 phase of the record, which is what the counter holds after many windows. The
 calibrated error fell to 1.2 mV rms at tt and 1.0 mV at ff_hot.
 
+Error carried at the opening phase
+----------------------------------
+
+With the sum carried as e_open, the model locked over 8 mV near 0.98 V at tt,
+where the window is one stage delay long (W/T = 1/6), and the drawn core, run
+alone over 24 windows of the channel's width at 193 rails (``make
+core-sweep``), locked over about 26 mV (design note "Lock widths against the
+core"). The block runs themselves held the answer: the sixth harmonic of the
+measured error, which sets that lock, was 0.0052, 0.0058 and 0.0046 period at
+0.90, 1.11 and 1.32 V, but its phase against the opening phase was 169, 9 and
+-144 degrees. Between two hold rails the model interpolates the tables, and at
+0.98 V the two tables cancelled to 0.0014 period.
+
+Cause: the error belongs to the closing edge. Against the closing phase (the
+opening phase plus W/T) the sixth harmonic lies at 246, 251 and 253 degrees at
+the three rails, and the first and second harmonics agree as well; against
+the opening phase each harmonic k turns by 360 k W/T degrees from one rail to
+the next, and W/T moves from 0.13 to 0.32 over the rail range.
+
+Fix: the measured sum is carried as e_close, at the opening phase plus W/T,
+with e_open zero, and the block runs take 24 phases over a period instead of
+12, since 12 samples hold the sixth harmonic only at its Nyquist rate (at tt
+the three rails' sixth-harmonic phases spread over 96 degrees with 12 phases
+and 7 degrees with 24). The model's lock near 1/6 then spans 0.974 to 0.996 V
+against the core's 0.972 to 0.998 V (the advance rising at under 0.35 of the
+nominal's slope), its advance a window follows the core's within 0.0007
+period rms over the sweep, and the calibrated error at tt rose from 0.94 to
+2.75 mV rms, with the widest insensitive range at 25 mV (the model's
+readers in a Python session on the stored runs of ``signoff sim
+signoff/droop_probe.toml model --corner tt`` with 24 phases). The block runs
+now take about 23 CPU-minutes a corner against 13 to 15 before.
+
 Remaining difference from the transistors
 -----------------------------------------
 
@@ -84,8 +116,8 @@ the ring for less time than bench windows of equal width at EN, and the two-
 window blocks still leave the model about 0.004 periods a window ahead. Neither
 was corrected in the model.
 
-Planted faults that the model's rows do not catch
--------------------------------------------------
+Planted faults on the model
+---------------------------
 
 A planted circuit fault is meant to move a figure of the model until a row
 fails. Five sizing slips were run against a copy of the tree, the ring slips
@@ -114,8 +146,42 @@ steps and window benches at tt):
    * - one-shot RC discharge NMOS at 0.2 um for 2 um
      - model_diff_counts 1 at tt (2 in the clean design)
      - not run
+   * - stage 1's pull-up stack in the other order, its ENB device at the
+       rail (24 phases, errors still carried at the opening phase)
+     - period 0.7% shorter, first harmonic of the window error 0.0035 to
+       0.0050 period against 0.0012 to 0.0024; model_diff_counts 1 at tt
+     - 0.91 at tt
 
-None failed a row. The per-corner calibration takes up a change of the mean
-window, and none of the slips made the phase-dependent part of the window
-error much larger than in the clean design, where it is already 35 to 40 ps
-peak to peak. The fault stays listed in ``signoff/pending``.
+   * - both enable tapers' last stage at a quarter (24 phases, error at the
+       closing phase; the planted fault)
+     - the ring runs about 0.01 period less a window; insensitive ranges at
+       0.900 to 0.917 V and 1.291 to 1.316 V at ff_hot
+     - 3.31 at tt, 1.38 at ss_cold, **4.29 at ff_hot** (clean: 2.75, 3.19 and
+       2.25)
+   * - both enable tapers' last stage at an eighth (same model)
+     - 
+     - 2.10 at tt; other corners not run
+
+None of the first six slips failed a row; the first five ran with 12 phases and the errors
+carried at the opening phase. The per-corner calibration takes up a change of
+the mean window. Only the ENB slip made the phase-dependent part of the error
+much larger: its third harmonic reached 0.028 to 0.029 period at the three
+rails against about 0.003 in the clean design, because the late ENB holds back
+the rising transitions that are under way when a window opens and not the
+falling ones. A third harmonic locks the ring where W/T is near 1/3, and with
+that slip W/T runs only from 0.12 to 0.28 over the rail range, so none of its
+locks falls inside it. A slip that fails the error row has to raise the fourth
+to sixth harmonics, the ones whose locks (W/T of 1/4 to 1/6) lie inside the
+range, to several times their clean size.
+
+After the error was moved to the closing phase and the block runs to 24
+phases, the model's calibrated error of the clean design rose to 2.25 to
+3.19 mV rms, and a slip that moves the ring's locks to the ends of the rail
+range is enough: with both tapers' last stage at a quarter the error at ff_hot
+is 4.29 mV rms, and that slip is the planted fault on the model
+(``tests/faults/gate_driver_last_stage_quarter.patch``, failing
+model_voltage_error). The error does not grow with the slip's size: at an
+eighth it was lower at tt than at a quarter, and at a quarter it fell at
+ss_cold. The figures of this section come from ``signoff sim
+signoff/droop_probe.toml model --corner C`` on a copy of the tree with the
+slip, against the same runs of the clean tree.

@@ -267,15 +267,17 @@ windows would take too long. At each corner it takes its inputs from block
 runs of the ring and its gate driver alone:
 
 - the stage delay against the rail at 15 points from 0.90 to 1.32 V,
-- the phase error of one window against the phases at which it opens and
-  closes, at 12 phases over one ring period, at VRAIL 0.90, 1.11 and 1.32 V,
+- the phase error of one window, at 24 phases over one ring period, at VRAIL
+  0.90, 1.11 and 1.32 V,
 - the hold drift at the corner's temperature,
 - the noise of one stage from `.noise`, for the jitter.
 
 The ring's phase over one period (six transitions, rising and falling in turn)
 advances each window as a circle map. The step is the window over the period
-at the rail, plus the opening and closing errors at the phase reached, the
-hold drift and the jitter. Where the window is close to a whole number of
+at the rail, plus the window's error, the hold drift and the jitter. Timing
+gives the opening and closing errors only as one sum, and the model carries it
+against the phase at which the window closes, where the measurements at the
+three rails agree (design note "Window error in the ring model"). Where the window is close to a whole number of
 stage delays the map locks, and the count stops changing with the rail. These
 are the insensitive ranges.
 
@@ -285,6 +287,14 @@ The error row then sweeps a static rail from 0.90 to 1.32 V in 0.5 mV steps
 and takes the rms of the estimate minus the rail, insensitive ranges included.
 The model_agreement row compares the model's 64-window counts with the
 transistors at the eight rail steps at tt.
+
+The model's lock widths were checked once against the drawn core alone, by
+`make core-sweep` at tt: 24 windows of the channel's width on the extracted
+core at 193 rails from 0.90 to 1.32 V. Near W/T = 1/6 (about 0.98 V at tt) the
+core's advance a window rises at under 0.35 of the nominal's slope from 0.972
+to 0.998 V, and the model's from 0.974 to 0.996 V; over the whole sweep the two
+agree within 0.0007 period a window rms. The design note "Lock widths against
+the core" gives the run and its misses.
 
 The jitter is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the model takes the noise of one stage
