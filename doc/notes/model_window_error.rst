@@ -107,14 +107,18 @@ Remaining difference from the transistors
 
 The model's 64-window counts at tt stay one above the steps bench's at most
 rail steps and two above at 1.32 V (9, 10, 12, 13, 15, 17, 19, 21 against 8, 9,
-11, 12, 14, 16, 18, 19). Two measured inputs account for it. A bench run of 64
+11, 12, 14, 16, 18, 19 with 12 phases and the error at the opening phase; 8,
+10, 12, 13, 15, 17, 19, 21 with 24 phases and the error at the closing phase,
+in the clean-clone CI run on commit 78f84fc). Two measured inputs account for it. A bench run of 64
 windows formed by the driver from bench sources, of the same width at the
 gates, counted 9 at 0.96 V and 20 at 1.32 V: one count above the steps bench at
 1.32 V, whose windows come from the one-shot. The model, from the same bench
 windows, counted one more again. The windows from the one-shot therefore run
 the ring for less time than bench windows of equal width at EN, and the two-
 window blocks still leave the model about 0.004 periods a window ahead. Neither
-was corrected in the model.
+was corrected in the model. The core sweep (design note "Lock widths against
+the core") later showed the model following the core alone within 0.0007
+period a window rms under bench windows.
 
 Planted faults on the model
 ---------------------------

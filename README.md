@@ -23,40 +23,58 @@ CLK --> delay_line --CLKD--> one_shot --S/SB--> level_shifter (start) --SR--+
 ## Results
 
 The figures below come from a clean-clone run of `bash .ci/run` on
-2026-12-24 (`signoff run signoff/gated_ring.toml` and
+2026-12-24 on commit 78f84fc (`signoff run signoff/gated_ring.toml` and
 `signoff run signoff/droop_probe.toml`), which ended SIGNOFF PASS for
-gated_ring and SIGNOFF OPEN for droop_probe. The gated ring
-core is the extracted layout (capacitance only) in every bench; every other
-block is its schematic, with junction areas and estimated wire loads. Each row
-is measured at tt (27 C), ss_cold (-20 C, VDDQ 1.08 V) and ff_hot (100 C,
-VDDQ 1.32 V) unless it says otherwise, and is given as VRAIL 0.90 V / 1.32 V
-where it has both rail ends. The trim code is the one whose window is nearest
-200 ps at VRAIL 1.11 V: the window bench picks 0 at tt, 0 at ss_cold and 2
-at ff_hot. At tt the codes 0 and 1 lie almost equally far from 200 ps, and the
-match bench, which measures an earlier window, picks 1.
+gated_ring and SIGNOFF OPEN for droop_probe, with window_edges the one open
+row. Later commits changed only documents. The gated ring core is the
+extracted layout (capacitance only) in every bench; every other block is its
+schematic, with junction areas and estimated wire loads. The model rows come
+from the error model, built at each corner from block runs of that extracted
+core with the schematic driver and shifters; the flow rows from the kit's
+stock OpenROAD flow on the sequencer. Each row is measured at tt (27 C),
+ss_cold (-20 C, VDDQ 1.08 V) and ff_hot (100 C, VDDQ 1.32 V) unless it says
+otherwise, and is given as VRAIL 0.90 V / 1.32 V where it has both rail ends.
+The trim code is the one whose window is nearest 200 ps at VRAIL 1.11 V: the
+window bench picks 0 at tt, 0 at ss_cold and 2 at ff_hot. At tt the codes 0
+and 1 lie almost equally far from 200 ps, and the match, steps and model
+benches, which measure an earlier window, pick 1.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | gated_count_match (match.count_error) | at most 2 toggles | 1 / 0 | 1 / 0 | 0 / 0 | met |
-| count_match_mismatch (match.within_2), ss_cold, 0.90 V, 30 samples | at least 0.96 | | 1.00 (30 of 30; windows 189 to 272 ps, largest error 2) | | met |
+| count_match_mismatch (match.within_2), ss_cold, 0.90 V, 30 samples | at least 0.96 | | 1.00 (30 of 30) | | met |
 | count_monotonic (steps.min_rise_counts), tt | at least 1 count | 1 (8, 9, 11, 12, 14, 16, 18, 19) | | | met |
 | window_width (window.width_ps) | 150 to 250 ps | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | met |
 | window_edges (window.edge_ps) | at most 30 ps | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | open at ss_cold, 0.90 V |
 | power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 295.4 (VDDQ 57.1, VRAIL 238.3) | | | met |
+| model_voltage_error (model.verr_rms_mv), model, 4096 windows | at most 4 mV rms | 2.75 | 3.19 | 2.25 | met |
+| model_agreement (steps.model_diff_counts), tt | at most 2 counts | 2 (model 8, 10, 12, 13, 15, 17, 19, 21) | | | met |
+| insensitive_range (model.insens_max_mv), model, stretch | at most 5 mV | 25.0 | 21.5 | 20.5 | printed only (missed) |
+| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | 0 | 0 | 0 | printed only (met) |
 | function_typical (chain.count_error), tt | at most 2 toggles | 0 / 0 | | | met |
 | function_readout (chain.readout_error) | 0 counts | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | startup (startup.count_error), both supply orders | at most 2 toggles | 0, 0 | 1, 0 | 0, 0 | met |
-| sequencer_bench (seq_bench.failures) | 0 | 0 | | | met |
-| sequencer_reset (seq_bench.reset_unknown_bits) | 0 | 0 | | | met |
+| sequencer_bench (seq_bench.failures), Icarus | 0 | 0 | | | met |
+| sequencer_reset (seq_bench.reset_unknown_bits), Icarus | 0 | 0 | | | met |
+| flow_clock (flow.clock_period_ns), flow | at most 2.0 ns | 2.000 | | | met |
+| flow_setup_slack (flow.setup_slack_ns), flow, slow and fast with 5% derate | at least 0 ns | 0.000 | | | met |
+| flow_hold_slack (flow.hold_slack_ns), flow, slow and fast with 5% derate | at least 0 ns | 0.011 | | | met |
+| flow_route_violations (flow.route_violations), flow | 0 | 0 | | | met |
 | core_count_match (core.count_error), gated_ring.toml, extracted core | at most 2 toggles | 1 / 0 | 1 / 1 | 0 / 1 | met |
-| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | 0 | 0 | 0 | printed only |
 | reference_length (own row, match.reference_error_ps) | -3 to 3 ps | 0.09 / 0.01 | 0.05 / 0.02 | -0.13 / 0.00 | met |
 | rail_step_match (own row, rail_step.count_error) | at most 2 toggles | 2 | 0 | 2 | met |
 | second_burst_match (own row, second_burst.count_error), tt, from three held edges | at most 2 toggles | 0 / 0 | | | met |
 | delay_step (own row, delay_line.step_min_ps) | at least 1 ps | 42.4 | 59.2 | 23.9 | met |
 | delay_range (own row, delay_line.range_ps) | at least 1000 ps | 1485 | 2547 | 1025 | met |
-| model_voltage_error, model_agreement, insensitive_range | | | | | open: the model is not built |
-| flow_clock, flow_setup_slack, flow_hold_slack, flow_route_violations | | | | | open: the flow is not built |
+
+The model bench also prints, as estimates
+without a row, the spread of the window error over the ring's phase (39.7,
+51.3 and 25.4 ps at tt, ss_cold and ff_hot), the hold drift (at most 0.063,
+0.020 and 0.072 period a microsecond) and the jitter of one window (0.00075,
+0.00068 and 0.00086 period). The flow prints the sequencer's power at 100 MHz
+as an estimate without a row: 1444 uW with both clocks running ungated, far
+over the architecture's 40 uW budget, beside the channel's 295 uW; and its
+standard-cell area, 12434 um2 in a core of 140.2 x 136.1 um.
 
 The drawn core passes the kit's DRC with no error and matches its schematic in
 LVS; gated_ring.toml ends SIGNOFF PASS, and its planted fault (stage 1's
@@ -64,23 +82,32 @@ transmission-gate PMOS drawn at half width) is caught by LVS. The core is
 36.3 x 32.8 um (1192 um2). The core bench also prints the largest step of a
 held ring node at a window edge (held_step_mv, no row): 116 / 166 mV at tt,
 120 / 172 mV at ss_cold and 95 mV at ff_hot, 0.90 V (at ff_hot, 1.32 V no node
-stays held through a whole window). The one-shot fault (a timing resistor with
-a slipped decimal point) is caught by window_width.
+stays held through a whole window). droop_probe.toml's three planted faults
+are caught: the one-shot's timing resistor with a slipped decimal point by
+window_width, the sequencer's clearing count off by one by sequencer_bench, and
+both enable tapers' last stage at a quarter of its size by
+model_voltage_error (at ff_hot).
 
 The chain bench prints the CLKD-to-CNT delays that the sequencer's
-constraints will take, from the earliest first change to the latest last
-change of CNT after a capturing CLKD edge: 0.16 to 1.46 ns at tt, 0.45 to
-1.93 ns at ss_cold and 0.03 to 1.76 ns at ff_hot. At ss_cold, both rail ends,
-the latest change comes after the 1.8 ns that the plan budgets, so the capture
-filter is relied on there. The free-running drawn core runs at 1.26 GHz at tt,
-1.2 V (1.43 GHz as a schematic without wiring), below the plan's first band of
-2.1 to 2.4 GHz; the design note "Ring slower than planned" gives the reason.
+constraints take, from the earliest first change to the latest last change of
+CNT after a capturing CLKD edge: 0.16 to 1.46 ns at tt, 0.45 to 1.93 ns at
+ss_cold and 0.03 to 1.76 ns at ff_hot. At ss_cold, both rail ends, the latest
+change comes after the 1.8 ns that the plan budgets, so the capture filter is
+relied on there. The free-running drawn core runs at 1.26 GHz at tt, 1.2 V
+(1.43 GHz as a schematic without wiring), below the plan's first band of 2.1
+to 2.4 GHz; the design note "Ring slower than planned" gives the reason.
+
+The model's lock widths were checked once against the drawn core alone
+(`make core-sweep`, tt, 193 rails): near W/T = 1/6 the core's advance a window
+flattens from 0.972 to 0.998 V and the model's from 0.974 to 0.996 V (design
+note "Lock widths against the core").
 
 ## Using it
 
 You need ngspice 45, Icarus Verilog 13, KLayout with the kit's PCells, Magic,
-Netgen, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off tool. Only a `signoff` run whose last
+Netgen, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a `signoff` run whose last
 line reads `SIGNOFF PASS` is signed off. gated_ring.toml ends `SIGNOFF PASS`;
 droop_probe.toml ends `SIGNOFF OPEN`, with every open item listed in
 `signoff/pending`.
@@ -96,8 +123,29 @@ continuous reference and the window at the ring's gates:
 
     make rtl layout && signoff sim signoff/droop_probe.toml chain --corner tt
 
-Run the tests (the counting code's unit tests, the sequencer's Icarus bench and
-both sign-off configurations, about 25 minutes on 8 cores):
+Characterise the ring at one corner and run the error model (block runs of
+the ring and its driver, then the 4096-window sweep; about 21 CPU-minutes on 6
+threads):
+
+    make layout && signoff sim signoff/droop_probe.toml model --corner tt
+
+Take the sequencer through the kit's stock OpenROAD flow (about 3 minutes):
+
+    make flow
+
+Sweep the drawn core alone in 2 mV steps and compare its locks with the
+model's (outside CI, about 95 CPU-minutes on 8 threads; `python3
+model/core_sweep.py FOLDER --again` compares stored runs once more):
+
+    make core-sweep
+
+Redraw the datasheet's plots from a whole droop_probe run:
+
+    make plots
+
+Run the tests (the unit tests of the counting code, the model and the plots,
+the sequencer's Icarus bench and both sign-off configurations, about 56
+minutes on 8 cores):
 
     make test
 
@@ -140,25 +188,35 @@ Each bench is a plain ngspice deck in `benches/` with a post script
 more than one deck: `match` and `startup` (the gated and the reference run feed
 the shifters from different cells), `chain` and `second_burst` (a compiled
 sequencer runs once a process), `steps` (eight one-thread runs, four at a
-time) and `seq_bench` (the Icarus testbench). The match decks place the blocks
-that both runs share first, because mismatch is drawn in netlist order. The
-times below are the spans of each single-thread run in the droop_probe run
-named above, on 8 busy cores.
+time, beside the model's block runs), `model` (`model/characterise.py`, block
+runs on six threads), `flow` (`flow/run.py`, the OpenROAD flow) and
+`seq_bench` (the Icarus testbench). The match decks place the blocks that both
+runs share first, because mismatch is drawn in netlist order. The times below
+are the wall-clock spans of each run in the droop_probe run named above, read
+from the times of its files, on 8 cores shared by up to 15 busy threads; the
+CPU-minutes of the model and steps benches come from single-bench runs on the
+same commit.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| match (6 corner points and 30 mismatch samples) | 36 | 2.1 | 75 |
-| chain | 6 | 3.8 | 23 |
-| steps (eight rail steps, four at a time) | 8 | 2.1 | 17 |
-| startup | 3 | 4.0 | 12 |
-| second_burst | 2 | 3.3 | 7 |
-| hold (1 us hold, clock stopped in the hold) | 3 | 2.0 | 6 |
-| delay_line | 3 | 2.0 | 6 |
-| rail_step | 3 | 1.8 | 5 |
-| window (reltol 1e-4) | 6 | 0.6 | 4 |
-| power (reltol 1e-4) | 1 | 2.7 | 3 |
-| whole droop_probe `signoff run` | | | 20 minutes on 8 cores |
-| whole clean-clone `bash .ci/run` (both configurations, unit tests, sequencer bench) | | | 153 CPU-minutes (user), 21 minutes on 8 cores |
+| match (6 corner points and 30 mismatch samples) | 36 | 3.3 | 118 |
+| chain | 6 | 8.8 | 53 |
+| model (six threads; about 21 CPU-minutes a corner) | 3 | 12.7 | 38 |
+| startup | 3 | 6.6 | 20 |
+| hold (1 us hold, clock stopped in the hold) | 3 | 6.2 | 19 |
+| steps (five threads; about 37 CPU-minutes with its model) | 1 | 10.8 | 11 |
+| second_burst | 2 | 4.9 | 10 |
+| rail_step | 3 | 2.8 | 8 |
+| delay_line | 3 | 2.8 | 8 |
+| power (reltol 1e-4) | 1 | 6.5 | 7 |
+| window (reltol 1e-4) | 6 | 1.0 | 6 |
+| flow (three cores) | 1 | 2.9 | 3 |
+| whole droop_probe `signoff run` | | | 40 minutes for the rows, 14 for the three planted faults |
+| whole clean-clone `bash .ci/run` (both configurations, unit tests, sequencer bench) | | | 377 CPU-minutes (user), 56 minutes on 8 cores |
+
+The model bench takes about twice the plan's 10 CPU-minutes a corner: its
+block runs take 24 phases over a period, which the design note "Window error
+in the ring model" gives the reason for.
 
 The benches run at ngspice's default reltol (1e-3). Against 1e-4 it cuts the
 CPU time by a third or more (one match deck took 111 s against 169 s), and in
@@ -171,18 +229,22 @@ window and power decks keep 1e-4. No single run takes more than 5 minutes.
 The list that CI prints is `signoff/pending`. At ss_cold, VRAIL 0.90 V, the
 window's slowest edge is 33.8 ps against 30 ps. Three recorded attempts did
 not close it, and a taper that would close it does not fit under the power
-limit, since the channel now takes 295 uW of 300 uW (design notes "Gate driver
+limit, since the channel takes 295 uW of 300 uW (design notes "Gate driver
 skew and edges" and "Window spread under mismatch at ss_cold").
 
-The error model (`model/`, the model bench), the sequencer's OpenROAD flow
-(`flow/`, `make flow`) and the logic fault are built, but no whole `signoff
-run` has been made with them yet, so the results table above does not yet hold
-their rows. Single-bench runs at one corner each
-(`signoff sim signoff/droop_probe.toml BENCH --corner C`) gave a calibrated
-rail error of 0.79 to 1.2 mV rms at tt, 1.5 mV at ss_cold and 1.0 mV at
-ff_hot, model_diff_counts 2 at tt, and from the flow a 2.0 ns clock with
-0.000 ns setup and 0.011 ns hold slack, no routing violation, 12434 um2 of
-cells and a power estimate of 1444 uW at 100 MHz, far over the 40 uW budget
-because neither clock is gated. The planted circuit fault on the model, the
-datasheet's figures and plots, and the recorded core sweep are still open
-(design note "Window error in the ring model").
+Measured but not rows of the specification:
+
+- insensitive_range, a stretch row, is missed at every corner: the model's
+  widest flat range is 20.5 to 25 mV against 5 mV, at the lock where the
+  window is one stage delay long (tt, ss_cold) or two (ff_hot).
+- The model's 64-window counts at tt stay one above the transistors' at six
+  of the eight rail steps and two above at 1.32 V, which meets
+  model_agreement only at its limit. The core alone agrees with the model
+  within 0.0007 period a window rms under bench windows, and an earlier run
+  of bench windows through the whole driver path counted one more than the
+  one-shot's windows at 1.32 V, which points at the windows that the one-shot
+  forms. It was not corrected (design note "Window error in the ring
+  model").
+- The sequencer's power estimate, 1444 uW at 100 MHz, is far over the
+  architecture's 40 uW budget, because neither clock is gated.
+- The model bench takes about 21 CPU-minutes a corner against the plan's 10.
