@@ -5,9 +5,11 @@ The channel plan was reviewed before design work by readers who had only the
 requirements and the plan. Each finding below is a failing case that they worked
 through by hand. The table gives the fix that went into the design and the test
 or run that covers it now. A later read of the plan added three cases, and a
-second round, on the first cut and the revised window, added the last seven.
+second round, on the first cut and the revised window, added seven more. A
+third round, on ring-phase capture and the CPU budget, added the last five.
 "Pending" means the covering test is not built yet and the item stands in
-``signoff/pending``.
+``signoff/pending``. "Not yet built" marks a case whose part (ring-phase
+capture) is still to come, so nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,50 @@ second round, on the first cut and the revised window, added the last seven.
        half width.
      - gated_ring.toml: DRC, LVS and core_count_match on the drawn core at
        every corner; the fault ``gated_ring_half_tg_pmos`` is caught by LVS.
+   * - Two reader and latch chains on LEN, three latches' enables and three
+       buffers switching every window add about 12 uW to a channel that takes
+       295.4 of 300 uW at tt, 1.2 V, 100 MHz, so the power row fails.
+     - high
+     - PH readers with the TAP reader's input devices and 0.2/0.3 um
+       enables, and three read latches opened by a static READ level, so they
+       and their buffers switch twice a burst. The capture's budget is 3 uW
+       and waits for margin in the gate driver.
+     - Not yet built. The power row will hold it, with the capture's share
+       printed by the power bench.
+   * - Moving the TAP latch to a slower enable branch takes away the drive
+       that lets it flip inside one window at ss_cold, 0.90 V, and a branch of
+       inverters cannot open before EN and close after it at every corner.
+     - high
+     - The TAP latch stays on EN and ENB. A driver that moves any load off
+       them must show that load's lead and lag against EN at every corner and
+       in the 30 mismatch samples.
+     - gated_count_match and count_match_mismatch, with the latch on EN and
+       ENB as signed off. The window bench's lead and lag are not yet built,
+       because no branch exists.
+   * - Four clearing windows (0.97 ns at ss_cold, 0.90 V) are shorter than the
+       three transitions that a clear from k = 3 needs (about 1.28 ns), so a
+       phase read after clearing would flag ordinary bursts.
+     - medium
+     - Clear with 8 windows, run the several-edge second burst at ss_cold too,
+       and judge the phase read against the node voltages at EN's closing
+       crossing.
+     - Not yet built (the sequencer still clears with 4 windows, and
+       chain.phase_readout_error does not exist). second_burst_match covers
+       the clear at tt today.
+   * - The Icarus shim carries 32 bits a port and the co-simulation top already
+       uses 31 in and 31 out, so the phase bits do not fit, and they settle near
+       1.9 ns after CLKD at ss_cold, 0.90 V, with the setup slack at 0.000 ns.
+     - medium
+     - A second input and output vector on the co-simulation top, input
+       delays and a multicycle exception for the phase bits, and the fine
+       count formed over two clk cycles.
+     - Not yet built. The chain bench and flow_setup_slack and
+       flow_hold_slack will cover it.
+   * - The CPU budget does not close on the model alone, and the CPU table
+       gave wall spans on a shared machine, not CPU time.
+     - medium
+     - Every bench is costed from the user and system time of a single run,
+       the model's block runs and every long deck are cut without moving
+       their rows, and new parts are costed before they are built.
+     - The README's CPU table in CPU-minutes; the whole clean-clone
+       ``.ci/run`` under ``/usr/bin/time -v`` on two cores.

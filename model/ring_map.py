@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline, PchipInterpolator
 
 from phase import wrap
 
@@ -29,63 +30,30 @@ class ModelError(Exception):
     """Characterisation data that the model cannot use."""
 
 
-class Spline:
-    """Natural cubic spline through points with rising x."""
+class Curve:
+    """A scipy interpolator through points with rising x that refuses to extrapolate."""
 
-    def __init__(self, x, y):
+    def __init__(self, make, x, y, least):
         x, y = np.asarray(x, float), np.asarray(y, float)
-        if len(x) < 3 or len(x) != len(y) or np.any(np.diff(x) <= 0):
-            raise ModelError("spline points must number three or more, with x rising")
-        step = np.diff(x)
-        slope = np.diff(y) / step
-        size = len(x)
-        matrix = np.zeros((size, size))
-        right = np.zeros(size)
-        matrix[0, 0] = matrix[-1, -1] = 1.0
-        for i in range(1, size - 1):
-            matrix[i, i - 1:i + 2] = [step[i - 1], 2 * (step[i - 1] + step[i]), step[i]]
-            right[i] = 6 * (slope[i] - slope[i - 1])
-        self.x, self.y, self.curvature = x, y, np.linalg.solve(matrix, right)
+        if len(x) < least or len(x) != len(y) or np.any(np.diff(x) <= 0):
+            raise ModelError(f"curve points must number {least} or more, with x rising")
+        self.x, self.curve = x, make(x, y)
 
     def __call__(self, value):
         value = np.asarray(value, float)
         if np.any(value < self.x[0] - 1e-9) or np.any(value > self.x[-1] + 1e-9):
-            raise ModelError(f"spline asked outside {self.x[0]} to {self.x[-1]}")
-        index = np.clip(np.searchsorted(self.x, value) - 1, 0, len(self.x) - 2)
-        left, right = self.x[index], self.x[index + 1]
-        width = right - left
-        a, b = (right - value) / width, (value - left) / width
-        return (a * self.y[index] + b * self.y[index + 1]
-                + ((a ** 3 - a) * self.curvature[index] + (b ** 3 - b) * self.curvature[index + 1]) * width ** 2 / 6)
+            raise ModelError(f"curve asked outside {self.x[0]} to {self.x[-1]}")
+        return self.curve(np.clip(value, self.x[0], self.x[-1]))
 
 
-class MonotoneCubic:
-    """Piecewise cubic through points with rising x that keeps each interval monotone (Fritsch and Carlson)."""
+def spline(x, y):
+    """Natural cubic spline."""
+    return Curve(lambda x, y: CubicSpline(x, y, bc_type="natural"), x, y, 3)
 
-    def __init__(self, x, y):
-        x, y = np.asarray(x, float), np.asarray(y, float)
-        if len(x) < 2 or len(x) != len(y) or np.any(np.diff(x) <= 0):
-            raise ModelError("points must number two or more, with x rising")
-        step = np.diff(x)
-        secant = np.diff(y) / step
-        slope = np.zeros_like(y)
-        slope[0], slope[-1] = secant[0], secant[-1]
-        for i in range(1, len(x) - 1):
-            if secant[i - 1] * secant[i] > 0:
-                # weighted harmonic mean of the neighbouring secants
-                w1, w2 = 2 * step[i] + step[i - 1], step[i] + 2 * step[i - 1]
-                slope[i] = (w1 + w2) / (w1 / secant[i - 1] + w2 / secant[i])
-        self.x, self.y, self.slope = x, y, slope
 
-    def __call__(self, value):
-        value = np.asarray(value, float)
-        if np.any(value < self.x[0] - 1e-9) or np.any(value > self.x[-1] + 1e-9):
-            raise ModelError(f"asked outside {self.x[0]} to {self.x[-1]}")
-        index = np.clip(np.searchsorted(self.x, value) - 1, 0, len(self.x) - 2)
-        width = self.x[index + 1] - self.x[index]
-        t = (value - self.x[index]) / width
-        return ((2 * t ** 3 - 3 * t ** 2 + 1) * self.y[index] + (t ** 3 - 2 * t ** 2 + t) * width * self.slope[index]
-                + (-2 * t ** 3 + 3 * t ** 2) * self.y[index + 1] + (t ** 3 - t ** 2) * width * self.slope[index + 1])
+def monotone_cubic(x, y):
+    """Piecewise cubic that keeps each interval monotone (scipy's PCHIP)."""
+    return Curve(PchipInterpolator, x, y, 2)
 
 
 class PhaseTable:
@@ -121,8 +89,8 @@ class Ring:
     def __init__(self, data):
         try:
             rails = np.array(data["rails"], float)
-            self.period = Spline(rails, np.log(data["period"]))
-            self.window = Spline(rails, data["window"])
+            self.period = spline(rails, np.log(data["period"]))
+            self.window = spline(rails, data["window"])
             self.rails = rails
             self.start_rails, self.start = rails, np.unwrap(2 * np.pi * np.array(data["start_phase"])) / (2 * np.pi)
 
@@ -235,7 +203,7 @@ def calibrate(rails, counts):
     counts = np.asarray(counts, float)
     if np.any(np.diff(counts) <= 0):
         raise ModelError(f"calibration counts do not rise: {counts.tolist()}")
-    return MonotoneCubic(counts, rails)
+    return monotone_cubic(counts, rails)
 
 
 def insensitive_ranges(rails, counts, least=0.0):

@@ -75,13 +75,26 @@ def test_forward_jump_over_zero_counts():
 def test_monotone_cubic_keeps_order_and_points():
     x = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     y = np.array([0.0, 0.1, 0.2, 3.0, 3.1])
-    curve = ring_map.MonotoneCubic(x, y)
+    curve = ring_map.monotone_cubic(x, y)
     fine = np.linspace(0, 4, 401)
     assert np.all(np.diff(curve(fine)) >= -1e-12)
     assert np.allclose(curve(x), y)
-    assert ring_map.MonotoneCubic(x, 2 * x + 1)(2.5) == pytest.approx(6.0)
+    assert ring_map.monotone_cubic(x, 2 * x + 1)(2.5) == pytest.approx(6.0)
     with pytest.raises(ring_map.ModelError):
         curve(4.5)
+
+
+def test_spline_known_curve_and_refusals():
+    x = np.array([0.9, 1.0, 1.1, 1.2, 1.3])
+    curve = ring_map.spline(x, 3 * x - 2)
+    assert curve(1.05) == pytest.approx(1.15)
+    assert ring_map.spline(x, x ** 3)(1.15) == pytest.approx(1.15 ** 3, rel=2e-3)
+    with pytest.raises(ring_map.ModelError):
+        curve(0.85)
+    with pytest.raises(ring_map.ModelError):
+        ring_map.spline(x[::-1], x)
+    with pytest.raises(ring_map.ModelError):
+        ring_map.spline(x[:2], x[:2])
 
 
 def test_calibration_undoes_a_smooth_count():

@@ -78,40 +78,14 @@ load and the trim code that the bench picks at 1.11 V.
 
 The first cut called a 34 ps fall and a 52 ps rise the kit's floor at ss_cold,
 0.90 V. That figure came from one unfingered 16/8 um stage, and it is not a
-floor. A fingered 40/20 um stage (ng 20/10) with an ideal input edge gives a
-23 ps rise and a 21 ps fall into the ring at ss_cold, 0.90 V, and 25 and 22 ps
-into a 25 fF capacitor. Behind a real taper the input edge of the last stage
-sets the output edge, and at 0.90 V every inverter stage of fan-out 1.5 or more
-has edges of 70 to 100 ps. The scratch runs below drove each taper from an
-ideal edge into the ring at ss_cold, 0.90 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Taper, PMOS widths in um (NMOS half)
-     - PMOS and NMOS width of one taper (um)
-     - Rise and fall at EN (ps)
-   * - 2.8, 7.1, 18, 27, 40 (fan-out 2.5, 2.5, 1.5, 1.5)
-     - 142
-     - 37.4, 38.2
-   * - 3.4, 8.5, 21, 53, 80, 120
-     - 430
-     - 32.3, 31.6
-   * - 4, 8, 16, 32, 64, 40
-     - 246
-     - 30.8, 28.5
-   * - 5, 10, 20, 40, 80, 40
-     - 292
-     - 28.8, 27.2
-
-The last stage therefore sits behind a larger stage, which gives it a short
-input edge. The edges of 28 ps at ss_cold and 20 ps at tt and ff_hot need
-about 290 um of transistor width in each taper, and the two tapers alone then
-take about 250 uW at tt, 1.2 V and 100 MHz. The tapers use 12, 24, 48 and
-32 um of PMOS (174 um of PMOS and NMOS in each taper), which meets 30 ps everywhere
-except at ss_cold, 0.90 V. Larger last stages (40/20 um behind 48/24 or
-56/28 um) moved that edge by 1 ps at most, and window gates of twice the
-width moved it by 0.8 ps.
+floor. Behind a real taper the input edge of the last stage sets the output
+edge, and at 0.90 V every inverter stage of fan-out 1.5 or more has edges of
+70 to 100 ps. The last stage therefore sits behind a larger stage, which gives
+it a short input edge. The tapers use 12, 24, 48 and 32 um of PMOS (174 um of
+PMOS and NMOS in each taper), which meets 30 ps everywhere except at ss_cold,
+0.90 V. Three attempts to close that point are recorded on their own: larger
+last stages, wider tapers and window gates twice as wide ("Window edges at
+ss_cold, attempt 1", "attempt 2" and "attempt 3").
 
 The power bench gives 295.4 uW for the channel at tt, 1.2 V and 100 MHz
 (57.1 uW from VDDQ and 238.3 uW from VRAIL), against the limit of 300 uW.

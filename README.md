@@ -229,8 +229,11 @@ window and power decks keep 1e-4. No single run takes more than 5 minutes.
 The list that CI prints is `signoff/pending`. At ss_cold, VRAIL 0.90 V, the
 window's slowest edge is 33.8 ps against 30 ps. Three recorded attempts did
 not close it, and a taper that would close it does not fit under the power
-limit, since the channel takes 295 uW of 300 uW (design notes "Gate driver
-skew and edges" and "Window spread under mismatch at ss_cold").
+limit, since the channel takes 295 uW of 300 uW. Each attempt has its own
+record, as the locked limits name them: the design notes "Window edges at
+ss_cold, attempt 1: larger last stages", "Window edges at ss_cold, attempt 2:
+wider tapers" and "Window edges at ss_cold, attempt 3: window gates twice as
+wide".
 
 Measured but not rows of the specification:
 

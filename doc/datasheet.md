@@ -308,8 +308,9 @@ corners and rail ends meet it, and the gated count still matches at that point,
 with and without mismatch. Three recorded attempts did not close it: larger
 last stages, longer tapers and window gates of twice the width. A taper that
 meets it needs about 250 uW for the two tapers, which does not fit under the
-power limit. The design notes "Gate driver skew and edges", "Window lost in the
-driver taper" and "Window spread under mismatch at ss_cold" give the runs.
+power limit. One design note records each attempt: "Window edges at ss_cold,
+attempt 1: larger last stages", "Window edges at ss_cold, attempt 2: wider
+tapers" and "Window edges at ss_cold, attempt 3: window gates twice as wide".
 
 The insensitive_range row, a stretch row that is printed and not judged, is
 missed at every corner: the model's widest flat range is 25.0, 21.5 and
