@@ -26,14 +26,25 @@ HOLD_RAILS = (0.90, 1.11, 1.32)
 DRIFT_RAIL = 1.11
 
 # Phases of the window error over one ring period, and the holds
+# The channel holds 2 ns less its window. The block runs hold 1 ns, where
+# nothing moves once the held nodes settle, and the model adds the drift of
+# the other 0.8 ns or so from the drift run, whose second hold is 20 ns longer.
 PHASES = 24
 DRIFT_PHASES = 6
-HOLD = 1.8e-9
-DRIFT_HOLD = 41.8e-9
+HOLD = 1.0e-9
+DRIFT_HOLD = HOLD + 20e-9
 
-# Free-running window of the period runs
-FREE_RUN = 14e-9
+# Free-running window of the period runs: three edges of each kind at the
+# slowest point, 0.90 V at ss_cold (a 2.58 ns period), after 0.5 ns to settle
+FREE_RUN = 9e-9
 EDGE = 30e-12
+
+# Integration and largest step, in the order tried after a time-step failure
+# Trapezoidal at 10 ps gives the free-running period and the block errors of
+# gear at 5 ps within 0.001 period in about 60% of its time. Larger steps in
+# the block runs moved their tables by more than that (design note "Model
+# bench numerics").
+STEPS = (("trap", "10p"), ("trap", "5p"), ("gear", "5p"))
 
 
 def timeline(plan):
@@ -61,7 +72,9 @@ def timeline(plan):
     return [pwl("VSR", "srsrc", start), pwl("VPR", "prsrc", stop), pwl("VRUNS", "runsrc", run)], moment + 0.5e-9
 
 
-CLEAR = [("clear", 2.5e-9, 0.9e-9)]
+# A clearing window resets the ring in three stage delays, half a period;
+# it lasts 1.2 periods, and 1 ns at least
+CLEAR_HOLD = 0.9e-9
 
 # The driver lengthens a window set at the sources by about this much
 CLEAR_OFFSET = 30e-12
@@ -74,20 +87,20 @@ def phase_run(folder, name, rail, plan):
     run_folder.mkdir(exist_ok=True)
     sources, stop = timeline(plan)
 
-    # A time-step failure at one edge of a long plan is retried at other step
-    # limits before the run counts as failed
-    for step_limit in ("5p", "3p", "7p"):
-        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                   f"tran 2p {stop:.6g} 0 {step_limit}",
+    # A time-step failure at one edge of a long plan is retried with the next
+    # method and step limit before the run counts as failed
+    for method, step_limit in STEPS:
+        control = [f".option method={method}", ".control", "set num_threads=1", "set wr_singlescale",
+                   "set wr_vecnames", f"tran 2p {stop:.6g} 0 {step_limit}",
                    "wrdata phase v(EN) v(TAP) v(xring.h0) v(xring.h1) v(xring.h2)", ".endc"]
         path = deck("model_phase.sp", run_folder, "\n".join([f".param rail={rail}", *sources, *control]))
         try:
             simulate(path)
             break
         except counting.WaveError as error:
-            if "Timestep too small" not in str(error) or step_limit == "7p":
+            if "Timestep too small" not in str(error) or (method, step_limit) == STEPS[-1]:
                 raise
-            print(f"{name}: time step too small at a {step_limit} limit, run again", file=sys.stderr)
+            print(f"{name}: time step too small with {method} at {step_limit}, run again", file=sys.stderr)
     return phase.read_waves(run_folder / "phase", ("v(en)", "v(tap)", *phase.HELD))
 
 
@@ -123,9 +136,10 @@ def block_run(folder, name, rail, free, count, width, windows, hold=HOLD, stride
     window is the given one.
     """
     period, offset = free["period"], free["offset"]
-    plan = CLEAR + [("free", 6 * period, HOLD)]
+    clear = [("clear", max(1.2 * period, 1e-9), CLEAR_HOLD)]
+    plan = clear + [("free", 6 * period, HOLD)]
     for index in range(0, count, stride):
-        plan += CLEAR + [("stretch", (1.3 + index / count) * period - offset, HOLD)]
+        plan += clear + [("stretch", (1.3 + index / count) * period - offset, HOLD)]
         plan += [("test", width - offset, HOLD if windows == 1 else hold)]
         if windows == 2:
             plan.append(("test", width - offset, HOLD))

@@ -124,7 +124,7 @@ continuous reference and the window at the ring's gates:
     make rtl layout && signoff sim signoff/droop_probe.toml chain --corner tt
 
 Characterise the ring at one corner and run the error model (block runs of
-the ring and its driver, then the 4096-window sweep; about 21 CPU-minutes on 6
+the ring and its driver, then the 4096-window sweep; about 9 CPU-minutes on 6
 threads):
 
     make layout && signoff sim signoff/droop_probe.toml model --corner tt
@@ -191,38 +191,81 @@ sequencer runs once a process), `steps` (eight one-thread runs, four at a
 time, beside the model's block runs), `model` (`model/characterise.py`, block
 runs on six threads), `flow` (`flow/run.py`, the OpenROAD flow) and
 `seq_bench` (the Icarus testbench). The match decks place the blocks that both
-runs share first, because mismatch is drawn in netlist order. The times below
-are the wall-clock spans of each run in the droop_probe run named above, read
-from the times of its files, on 8 cores shared by up to 15 busy threads; the
-CPU-minutes of the model and steps benches come from single-bench runs on the
-same commit.
+runs share first, because mismatch is drawn in netlist order.
 
-| Bench | Runs | Minutes a run | Minutes in all |
+The CPU time of a run is the user plus system time of `signoff sim
+signoff/droop_probe.toml BENCH --corner tt` under `/usr/bin/time -v`, divided
+by the corner points it ran (two rail ends where the bench has both). Each
+was run on 8 cores with other benches running beside it: the model, match,
+chain, startup, power and steps figures on this commit's sources, the others
+on commit dcbd05c, whose benches this commit does not change. Runs at
+ss_cold take longer than at tt, so the last column is an estimate; the whole
+clean-clone `.ci/run` below is measured.
+
+| Bench | Runs in CI | CPU-minutes a run (tt) | CPU-minutes in all |
 |---|---|---|---|
-| match (6 corner points and 30 mismatch samples) | 36 | 3.3 | 118 |
-| chain | 6 | 8.8 | 53 |
-| model (six threads; about 21 CPU-minutes a corner) | 3 | 12.7 | 38 |
-| startup | 3 | 6.6 | 20 |
-| hold (1 us hold, clock stopped in the hold) | 3 | 6.2 | 19 |
-| steps (five threads; about 37 CPU-minutes with its model) | 1 | 10.8 | 11 |
-| second_burst | 2 | 4.9 | 10 |
-| rail_step | 3 | 2.8 | 8 |
-| delay_line | 3 | 2.8 | 8 |
-| power (reltol 1e-4) | 1 | 6.5 | 7 |
-| window (reltol 1e-4) | 6 | 1.0 | 6 |
-| flow (three cores) | 1 | 2.9 | 3 |
-| whole droop_probe `signoff run` | | | 40 minutes for the rows, 14 for the three planted faults |
-| whole clean-clone `bash .ci/run` (both configurations, unit tests, sequencer bench) | | | 377 CPU-minutes (user), 56 minutes on 8 cores |
+| match (6 corner points and 30 mismatch samples) | 36 | 2.8 | 101 |
+| model (three corners and three for its planted fault; six threads) | 6 | 9.2 | 55 |
+| chain | 6 | 5.0 | 30 |
+| steps (one model characterisation and eight rail steps) | 1 | 26.7 | 27 |
+| startup (both supply orders) | 3 | 4.3 | 13 |
+| second_burst | 2 | 4.1 | 8 |
+| delay_line | 3 | 2.6 | 8 |
+| hold (1 us hold, clock stopped in the hold) | 3 | 2.5 | 8 |
+| rail_step | 3 | 2.5 | 7 |
+| window (reltol 1e-4; three corners, and three for its planted fault) | 12 | 0.5 | 7 |
+| power (reltol 1e-4) | 1 | 2.9 | 3 |
 
-The model bench takes about twice the plan's 10 CPU-minutes a corner: its
-block runs take 24 phases over a period, which the design note "Window error
-in the ring model" gives the reason for.
+The model bench took 23 CPU-minutes a corner before this commit (1383 s at
+tt, gear at a 5 ps largest step). It now runs the ring with the trapezoidal
+rule at 10 ps, holds 1 ns after each window, with the rest of the channel's
+hold taken from the drift run, and clears the ring in 1.2 periods; the design
+note "Model bench numerics" gives the runs behind each change. It stays above
+the 6 CPU-minutes a corner that the CPU budget asks for.
+
+| Model at tt | Before (dcbd05c) | After |
+|---|---|---|
+| CPU time | 1383 s | 549 s |
+| model_voltage_error | 2.752 mV | 2.839 mV |
+| insensitive range (widest) | 25.0 mV | 24.5 mV |
+| window error, peak to peak | 39.73 ps | 39.87 ps |
+| hold drift (largest) | 0.063 period/us | 0.175 period/us |
+| planted fault at ff_hot (model_voltage_error) | 4.29 mV | 4.12 mV |
+
+Fewer phases or rail points were tried and dropped. At 12 phases the two
+halves of one characterisation gave 2.73 and 1.75 mV, so the tables are not
+resolved; the rail points stay every 30 mV, because at 60 mV the planted
+fault gave 3.2 to 3.4 mV at ff_hot and was no longer caught.
+
+The long decks are unchanged. On the gated match deck at tt, 0.90 V (64
+windows, trim code 1), these settings were tried:
+
+| Settings of the gated match deck | CPU (s) | Time points | Mean window (ps) | Count |
+|---|---|---|---|---|
+| gear, 10 ps largest step (the bench's) | 106 | 14859 | 223.49 | 8 |
+| gear, 100 ps largest step | 79 | 7217 | 222.48 | 7 |
+| gear, 100 ps, trtol 1 | 192 | 16313 | 224.01 | 8 |
+| gear, 100 ps, reltol 1e-4 | 214 | 18620 | 224.04 | 8 |
+| trapezoidal, 10 ps | 99 | 14859 | 224.21 | 8 |
+| gear, 10 ps, KLU solver | 94 | 14859 | 223.49 | 8 |
+| trapezoidal, 10 ps, KLU solver | 82 | 14859 | 224.21 | 8 |
+
+Every step of the holds is taken at the 10 ps limit, but the steps inside the
+windows cost the most: half the time points save a quarter of the time, and a
+100 ps limit in the holds under-resolves the enable edges and loses a toggle.
+KLU gave the same waves on this deck, but whole match and chain runs at tt
+took 4% and 0% less time than with the sparse solver, and the power bench
+read 321.6 uW with KLU against 295.4 uW, so the benches keep the sparse
+solver. The trapezoidal rule agrees with the tighter runs within 0.2 ps, 0.5
+ps nearer than gear at 10 ps, for 7% less time; it was not run at the other
+corners, and it moved the trim code at tt from 1 to 0 in an earlier match
+run, where the two codes tie.
 
 The benches run at ngspice's default reltol (1e-3). Against 1e-4 it cuts the
 CPU time by a third or more (one match deck took 111 s against 169 s), and in
 a whole run at each tolerance it moved two gated counts by one toggle and the
 windows by under 1 ps, but the window edges near 13 ps by up to 2 ps, so the
-window and power decks keep 1e-4. No single run takes more than 5 minutes.
+window and power decks keep 1e-4.
 
 ## Still open
 
@@ -250,4 +293,6 @@ Measured but not rows of the specification:
   model").
 - The sequencer's power estimate, 1444 uW at 100 MHz, is far over the
   architecture's 40 uW budget, because neither clock is gated.
-- The model bench takes about 21 CPU-minutes a corner against the plan's 10.
+- The model bench takes about 9 CPU-minutes a corner at tt, against the 6
+  that the CPU budget asks for, and the long decks are not yet cut (section
+  "Benches and CPU time").
