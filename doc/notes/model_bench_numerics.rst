@@ -104,6 +104,12 @@ microsecond is about 0.00014 period a window. With the planted fault on the
 model, the error at ff_hot is 4.12 mV (4.29 mV before), so the fault is still
 caught there.
 
+In the clean-clone CI run of commit 9e7b5dd, model_voltage_error at ss_cold
+and ff_hot was 2.70 and 2.74 mV, against 3.19 and 2.25 mV before, and the
+widest insensitive range at ff_hot 25.5 mV against 20.5 mV. These moves are
+larger than the one at tt and were not taken apart into the integration step
+and the holds.
+
 Still over budget
 -----------------
 

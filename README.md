@@ -22,11 +22,11 @@ CLK --> delay_line --CLKD--> one_shot --S/SB--> level_shifter (start) --SR--+
 
 ## Results
 
-The figures below come from a clean-clone run of `bash .ci/run` on
-2026-12-24 on commit 78f84fc (`signoff run signoff/gated_ring.toml` and
-`signoff run signoff/droop_probe.toml`), which ended SIGNOFF PASS for
-gated_ring and SIGNOFF OPEN for droop_probe, with window_edges the one open
-row. Later commits changed only documents. The gated ring core is the
+The figures below come from a clean-clone run of `taskset -c 0,1 bash
+.ci/run` on 2026-12-25 on commit 9e7b5dd (`signoff run
+signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`), which
+ended SIGNOFF PASS for gated_ring and SIGNOFF OPEN for droop_probe, with
+window_edges the one open row. Later commits changed only documents. The gated ring core is the
 extracted layout (capacitance only) in every bench; every other block is its
 schematic, with junction areas and estimated wire loads. The model rows come
 from the error model, built at each corner from block runs of that extracted
@@ -47,9 +47,9 @@ benches, which measure an earlier window, pick 1.
 | window_width (window.width_ps) | 150 to 250 ps | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | met |
 | window_edges (window.edge_ps) | at most 30 ps | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | open at ss_cold, 0.90 V |
 | power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 295.4 (VDDQ 57.1, VRAIL 238.3) | | | met |
-| model_voltage_error (model.verr_rms_mv), model, 4096 windows | at most 4 mV rms | 2.75 | 3.19 | 2.25 | met |
+| model_voltage_error (model.verr_rms_mv), model, 4096 windows | at most 4 mV rms | 2.84 | 2.70 | 2.74 | met |
 | model_agreement (steps.model_diff_counts), tt | at most 2 counts | 2 (model 8, 10, 12, 13, 15, 17, 19, 21) | | | met |
-| insensitive_range (model.insens_max_mv), model, stretch | at most 5 mV | 25.0 | 21.5 | 20.5 | printed only (missed) |
+| insensitive_range (model.insens_max_mv), model, stretch | at most 5 mV | 24.5 | 21.0 | 25.5 | printed only (missed) |
 | hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | 0 | 0 | 0 | printed only (met) |
 | function_typical (chain.count_error), tt | at most 2 toggles | 0 / 0 | | | met |
 | function_readout (chain.readout_error) | 0 counts | 0 / 0 | 0 / 0 | 0 / 0 | met |
@@ -68,9 +68,9 @@ benches, which measure an earlier window, pick 1.
 | delay_range (own row, delay_line.range_ps) | at least 1000 ps | 1485 | 2547 | 1025 | met |
 
 The model bench also prints, as estimates
-without a row, the spread of the window error over the ring's phase (39.7,
-51.3 and 25.4 ps at tt, ss_cold and ff_hot), the hold drift (at most 0.063,
-0.020 and 0.072 period a microsecond) and the jitter of one window (0.00075,
+without a row, the spread of the window error over the ring's phase (39.9,
+43.1 and 24.8 ps at tt, ss_cold and ff_hot), the hold drift (at most 0.175,
+0.095 and 0.289 period a microsecond) and the jitter of one window (0.00076,
 0.00068 and 0.00086 period). The flow prints the sequencer's power at 100 MHz
 as an estimate without a row: 1444 uW with both clocks running ungated, far
 over the architecture's 40 uW budget, beside the channel's 295 uW; and its
@@ -144,8 +144,8 @@ Redraw the datasheet's plots from a whole droop_probe run:
     make plots
 
 Run the tests (the unit tests of the counting code, the model and the plots,
-the sequencer's Icarus bench and both sign-off configurations, about 56
-minutes on 8 cores):
+the sequencer's Icarus bench and both sign-off configurations, about 133
+minutes on 2 cores):
 
     make test
 
@@ -197,8 +197,8 @@ The CPU time of a run is the user plus system time of `signoff sim
 signoff/droop_probe.toml BENCH --corner tt` under `/usr/bin/time -v`, divided
 by the corner points it ran (two rail ends where the bench has both). Each
 was run on 8 cores with other benches running beside it: the model, match,
-chain, startup, power and steps figures on this commit's sources, the others
-on commit dcbd05c, whose benches this commit does not change. Runs at
+chain, startup, power and steps figures on the sources of commit 9e7b5dd, the others
+on commit dcbd05c, whose benches 9e7b5dd does not change. Runs at
 ss_cold take longer than at tt, so the last column is an estimate; the whole
 clean-clone `.ci/run` below is measured.
 
@@ -216,14 +216,23 @@ clean-clone `.ci/run` below is measured.
 | window (reltol 1e-4; three corners, and three for its planted fault) | 12 | 0.5 | 7 |
 | power (reltol 1e-4) | 1 | 2.9 | 3 |
 
-The model bench took 23 CPU-minutes a corner before this commit (1383 s at
+The whole clean-clone `taskset -c 0,1 bash .ci/run` on commit 9e7b5dd, run
+under `/usr/bin/time -v` with an empty HOME, took 260 CPU-minutes (15542 s
+user, 68 s system) and 133 minutes on 2 cores, and passed. It needs 170
+CPU-minutes and 105 minutes to fit CI on 2 cores, so CI does not yet land on
+a 2-core machine. Work on the model ran on other cores of the same machine
+for the first minutes of that run. Commit 9e7b5dd was not run on 8 cores; the
+last 8-core run, on commit 78f84fc, took 377 CPU-minutes (user) and 56
+minutes.
+
+The model bench took 23 CPU-minutes a corner before commit 9e7b5dd (1383 s at
 tt, gear at a 5 ps largest step). It now runs the ring with the trapezoidal
 rule at 10 ps, holds 1 ns after each window, with the rest of the channel's
 hold taken from the drift run, and clears the ring in 1.2 periods; the design
 note "Model bench numerics" gives the runs behind each change. It stays above
 the 6 CPU-minutes a corner that the CPU budget asks for.
 
-| Model at tt | Before (dcbd05c) | After |
+| Model at tt | Before (dcbd05c) | After (9e7b5dd) |
 |---|---|---|
 | CPU time | 1383 s | 549 s |
 | model_voltage_error | 2.752 mV | 2.839 mV |
@@ -231,6 +240,12 @@ the 6 CPU-minutes a corner that the CPU budget asks for.
 | window error, peak to peak | 39.73 ps | 39.87 ps |
 | hold drift (largest) | 0.063 period/us | 0.175 period/us |
 | planted fault at ff_hot (model_voltage_error) | 4.29 mV | 4.12 mV |
+
+In the clean-clone run named above, model_voltage_error moved at the
+other corners as well, from 3.19 to 2.70 mV at ss_cold and from 2.25 to
+2.74 mV at ff_hot, and the widest insensitive range at ff_hot from 20.5 to
+25.5 mV. These moves are larger than the 0.09 mV at tt; they were not taken
+apart into the integration step and the holds.
 
 Fewer phases or rail points were tried and dropped. At 12 phases the two
 halves of one characterisation gave 2.73 and 1.75 mV, so the tables are not
@@ -281,7 +296,7 @@ wide".
 Measured but not rows of the specification:
 
 - insensitive_range, a stretch row, is missed at every corner: the model's
-  widest flat range is 20.5 to 25 mV against 5 mV, at the lock where the
+  widest flat range is 21 to 25.5 mV against 5 mV, at the lock where the
   window is one stage delay long (tt, ss_cold) or two (ff_hot).
 - The model's 64-window counts at tt stay one above the transistors' at six
   of the eight rail steps and two above at 1.32 V, which meets
@@ -290,9 +305,21 @@ Measured but not rows of the specification:
   of bench windows through the whole driver path counted one more than the
   one-shot's windows at 1.32 V, which points at the windows that the one-shot
   forms. It was not corrected (design note "Window error in the ring
-  model").
+  model"). From the model's tables of the run named above and the steps
+  bench's counts at tt, two changes were tried on the model alone: a window
+  shorter by a fixed 4 to 18 ps still leaves one to five steps a count
+  apart, while a loss of 0.015 period a window at every rail brings all
+  eight steps to the transistors' counts. The block runs' own window errors
+  average within 0.002 period of zero, so the loss comes from something that
+  the block runs leave out; it was not found. The windows that the steps and
+  match benches print (223.5 ps at 0.90 V) are not the model's (228.1 ps):
+  a 25 ns run of the steps deck gives 228.1 ps at half the rail, like the
+  model's window run, and the benches take half of the enable's highest
+  value, which an overshoot to 1.028 V lifts to 0.514 V.
 - The sequencer's power estimate, 1444 uW at 100 MHz, is far over the
   architecture's 40 uW budget, because neither clock is gated.
-- The model bench takes about 9 CPU-minutes a corner at tt, against the 6
-  that the CPU budget asks for, and the long decks are not yet cut (section
-  "Benches and CPU time").
+- The whole clean-clone CI takes 260 CPU-minutes and 133 minutes on 2
+  cores, against the 170 CPU-minutes and 105 minutes that a 2-core machine
+  needs. The model bench takes about 9 CPU-minutes a corner at tt against 6,
+  the steps bench still runs a characterisation of its own, and the long
+  decks are not yet cut (section "Benches and CPU time").
