@@ -49,8 +49,8 @@ and 1.11 V) gave the clean design's model_voltage_error at tt within 0.03 mV
 of fifteen, but with the planted fault on the model (both enable tapers' last
 stage at a quarter) they gave 3.21 mV (gear, 5 ps) and 3.40 mV (trapezoidal,
 10 ps) at ff_hot against 4.12 mV from fifteen points. That fault locks the
-ring within 30 mV of both ends of the rail range, where the coarser points
-do not follow the period and the window.
+ring within 30 mV of both ends of the rail range. Why the coarser points
+lose it there was not analysed.
 
 Phases over a period
 --------------------

@@ -216,6 +216,10 @@ clean-clone `.ci/run` below is measured.
 | window (reltol 1e-4; three corners, and three for its planted fault) | 12 | 0.5 | 7 |
 | power (reltol 1e-4) | 1 | 2.9 | 3 |
 
+The flow, the sequencer's Icarus bench, the unit tests and gated_ring.toml
+(DRC, LVS and the core bench) were not timed alone; they are in the whole
+figure below.
+
 The whole clean-clone `taskset -c 0,1 bash .ci/run` on commit 9e7b5dd, run
 under `/usr/bin/time -v` with an empty HOME, took 260 CPU-minutes (15542 s
 user, 68 s system) and 133 minutes on 2 cores, and passed. It needs 170
