@@ -116,14 +116,15 @@ def match_figures(gated, reference, counted=64):
             "reference_error_ps": (reference_width(reference) - counted * width) * 1e12}
 
 
-def reference_length(width, counted, shifter_rise, shifter_fall):
+def reference_length(width, counted, probe_level, probe_width):
     """Length of the start level whose window at the gates spans counted windows.
 
-    The long window opens on the start shifter's rising delay and closes on its
-    falling delay, so the level is made longer by their difference."""
-    if not (width > 0 and shifter_rise > 0 and shifter_fall > 0):
-        raise WaveError(f"window {width}, shifter delays {shifter_rise} and {shifter_fall} must be positive")
-    return counted * width + shifter_rise - shifter_fall
+    The start path lengthens a level by a fixed amount at the gates (its
+    falling delay less its rising one), which a probe level of known length
+    measures, so the level is made shorter by that amount."""
+    if not (width > 0 and probe_level > 0 and probe_width > 0):
+        raise WaveError(f"window {width}, probe level {probe_level} and its window {probe_width} must be positive")
+    return counted * width - (probe_width - probe_level)
 
 
 def rail_step_figures(moving, low, high, counted=32):

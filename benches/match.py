@@ -11,6 +11,8 @@ from decks import deck, reported, simulate
 COUNTED_WINDOWS = 64
 # A reference off by more than this is run once more with its own error taken off
 RERUN_ERROR = 1e-12
+# Start level of the probe run, long enough that the driver has settled
+PROBE_LEVEL = 2e-9
 
 
 def main():
@@ -24,10 +26,16 @@ def main():
     print(f"trim_code = {int(reported(log, 'trim_code'))}")
     print(f"shifter_rise_ps = {rise * 1e12:.4g}\nshifter_fall_ps = {fall * 1e12:.4g}")
 
-    # reference window, its length set from the measured shifter delays
-    # The long window closes on its own start level, so the start shifter's
-    # fall replaces the stop path that closes a gated window.
-    length = counting.reference_length(width, COUNTED_WINDOWS, rise, fall)
+    # reference window, its length set from a short probe window of the same deck
+    # The long window closes on its own start level, so the start path's fall
+    # replaces the stop path that closes a gated window. A 2 ns level gives
+    # that path's lengthening of the level at the gates in half the time of a
+    # full-length run; a full run still off by more than RERUN_ERROR runs once
+    # more with its own error taken off.
+    simulate(deck("match_reference.sp", folder, f".param tlong={PROBE_LEVEL:.6g}"))
+    probe = counting.reference_width(counting.read_waves(folder / "match_reference"))
+    print(f"probe run: a {PROBE_LEVEL * 1e12:.0f} ps level gives {probe * 1e12:.2f} ps", file=sys.stderr)
+    length = counting.reference_length(width, COUNTED_WINDOWS, PROBE_LEVEL, probe)
     for attempt in range(2):
         simulate(deck("match_reference.sp", folder, f".param tlong={length:.6g}"))
         reference = counting.read_waves(folder / "match_reference")

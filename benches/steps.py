@@ -30,10 +30,10 @@ def one_step(folder, index, code):
 
 
 def model_counts(folder, code, volts):
-    """The model's 64-window counts from the cleared ring, from block runs in a folder of their own."""
+    """The model's 64-window counts from the cleared ring, from the block runs that the model bench shares."""
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
-    ring = ring_map.Ring(characterise.characterise(model_folder, code))
+    ring = ring_map.Ring(characterise.shared(model_folder, code))
     return ring.counts(np.array(volts), windows=64)
 
 

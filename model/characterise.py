@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 # model bench: block runs on the ring and its driver, then the error model
 
+import fcntl
+import hashlib
 import json
 import os
 import re
@@ -233,6 +235,68 @@ def characterise(folder, code=None):
         }
 
 
+# The sources whose text, with the corner's header and net list, sets what the
+# block runs give
+SOURCES = ("model/characterise.py", "model/phase.py", "benches/decks.py", "benches/counting.py",
+           "benches/model_phase.sp", "benches/model_window.sp", "benches/model_noise.sp")
+
+
+def store_key(code):
+    """Hash of everything that the block runs read: header, net list, trim code and the sources that run them.
+
+    Comment lines of the header and net list are left out: the net list's
+    first line names the bench that it was written for.
+    """
+    digest = hashlib.sha256(f"trim {code}\n".encode())
+    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]):
+        lines = Path(path).read_text().split("\n")
+        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
+    for name in SOURCES:
+        digest.update((ROOT / name).read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def store_folder(folder):
+    """Folder of one sign-off run where benches leave their block runs for each other, or None outside one.
+
+    A bench works in OUT/spec/BENCH/POINT, so the store is OUT/spec/model_store,
+    which the next sign-off run empties with the rest of OUT.
+    """
+    for parent in Path(folder).resolve().parents:
+        if parent.name == "spec":
+            return parent / "model_store"
+    return None
+
+
+def shared(folder, code):
+    """The corner's block runs, run once in a sign-off run.
+
+    The model and steps benches both need them at tt. The first bench to ask
+    holds a lock while it runs them in its own folder and leaves them under a
+    hash of their inputs; a bench that asks meanwhile waits on the lock, then
+    reads them. A bench whose inputs differ (another corner, or a planted
+    fault's net list) finds no entry and runs its own. If a run fails, its
+    bench fails and the next one runs them again.
+    """
+    store = store_folder(folder)
+    if store is None:
+        return characterise(folder, code)
+    store.mkdir(exist_ok=True)
+    key = store_key(code)
+    entry = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.exists():
+            print(f"block runs read from {entry}", file=sys.stderr)
+            return json.loads(entry.read_text())
+        data = characterise(folder, code)
+        partial = entry.with_suffix(".part")
+        partial.write_text(json.dumps(data, indent=1))
+        partial.rename(entry)
+        print(f"block runs left in {entry}", file=sys.stderr)
+        return data
+
+
 def report(folder, data):
     """Run the model on the corner's block runs, write its sweep and print its figures."""
     ring = ring_map.Ring(data)
@@ -258,7 +322,9 @@ def report(folder, data):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    data = characterise(folder)
+    code = trim_code(folder)
+    print(f"trim_code = {code}")
+    data = shared(folder, code)
     (folder / "characterisation.json").write_text(json.dumps(data, indent=1))
     report(folder, data)
     return 0

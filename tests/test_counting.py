@@ -312,9 +312,11 @@ def test_held_edges_fail_mid_rail_or_without_a_window():
         counting.held_edges(waves)
 
 
-def test_reference_length_takes_the_shifter_delays_in_the_right_sense():
-    print("64 x 200 ps with an 80 ps rise and a 100 ps fall: 12780 ps")
-    assert counting.reference_length(200e-12, 64, 80e-12, 100e-12) == pytest.approx(12.78e-9)
-    assert counting.reference_length(200e-12, 64, 100e-12, 80e-12) == pytest.approx(12.82e-9)
+def test_reference_length_takes_the_probe_in_the_right_sense():
+    print("64 x 200 ps, where a 2 ns level gives 2.07 ns at the gates: 12730 ps")
+    assert counting.reference_length(200e-12, 64, 2e-9, 2.07e-9) == pytest.approx(12.73e-9)
+    assert counting.reference_length(200e-12, 64, 2.07e-9, 2e-9) == pytest.approx(12.87e-9)
     with pytest.raises(counting.WaveError):
-        counting.reference_length(200e-12, 64, -1e-12, 100e-12)
+        counting.reference_length(200e-12, 64, 2e-9, -1e-12)
+    with pytest.raises(counting.WaveError):
+        counting.reference_length(0.0, 64, 2e-9, 2.07e-9)

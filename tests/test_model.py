@@ -237,3 +237,80 @@ def test_phase_reader_refuses_garbled_and_missing_files(tmp_path):
     wrong.write_text("time v(tap)\n" + "\n".join(f"{k}e-12 1.0" for k in range(20)))
     with pytest.raises(phase.PhaseError):
         phase.read_waves(wrong, ("v(en)",))
+
+
+def store_env(tmp_path, monkeypatch, netlist="* The cells of bench model\nsubckt a"):
+    """A header and a net list as a sign-off run gives them, for the block-run store."""
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n.temp 27\n")
+    cells.write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+
+
+def test_block_run_store_runs_once_and_keys_on_its_inputs(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import characterise
+
+    runs = []
+
+    def fake_characterise(folder, code):
+        runs.append((Path(folder).name, code))
+        return {"trim_code": code, "period": [1.5e-9, 1.25e-9]}
+
+    monkeypatch.setattr(characterise, "characterise", fake_characterise)
+    store_env(tmp_path, monkeypatch)
+    model, steps = tmp_path / "out/spec/model/tt", tmp_path / "out/spec/steps/tt/model"
+    model.mkdir(parents=True)
+    steps.mkdir(parents=True)
+    assert characterise.store_folder(steps) == (tmp_path / "out/spec/model_store").resolve()
+    assert characterise.store_folder(tmp_path / "elsewhere") is None
+
+    # the second bench reads the first one's runs, the same numbers, though
+    # its net list's comment names another bench
+    first = characterise.shared(model, 1)
+    store_env(tmp_path, monkeypatch, "* The cells of bench steps\nsubckt a")
+    second = characterise.shared(steps, 1)
+    assert runs == [("tt", 1)]
+    assert second == first and second["period"] == [1.5e-9, 1.25e-9]
+
+    # another trim code or net list runs again, and outside a sign-off run nothing is kept
+    characterise.shared(steps, 2)
+    store_env(tmp_path, monkeypatch, "subckt a with a planted fault")
+    characterise.shared(steps, 1)
+    characterise.shared(tmp_path / "elsewhere", 1)
+    assert runs == [("tt", 1), ("model", 2), ("model", 1), ("elsewhere", 1)]
+
+
+def test_block_run_store_fails_without_its_inputs(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import characterise
+
+    store_env(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    folder = tmp_path / "out/spec/model/tt"
+    folder.mkdir(parents=True)
+    with pytest.raises(FileNotFoundError):
+        characterise.shared(folder, 1)
+
+
+def test_block_run_store_keeps_nothing_from_a_failed_run(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import characterise
+
+    calls = []
+
+    def failing_once(folder, code):
+        calls.append(code)
+        if len(calls) == 1:
+            raise phase.PhaseError("rail 0.90: 3 windows for a plan of 5")
+        return {"trim_code": code}
+
+    monkeypatch.setattr(characterise, "characterise", failing_once)
+    store_env(tmp_path, monkeypatch)
+    folder = tmp_path / "out/spec/model/tt"
+    folder.mkdir(parents=True)
+    with pytest.raises(phase.PhaseError):
+        characterise.shared(folder, 3)
+    assert characterise.shared(folder, 3) == {"trim_code": 3}
+    assert calls == [3, 3]
