@@ -141,8 +141,9 @@ capture) is still to come, so nothing covers it yet.
      - medium
      - The gated deck drives the shifters from the one-shot alone. The
        reference deck feeds a long start level to the start shifter from kit
-       cells, with its length set from measured shifter delays and run once
-       more with its own error taken off.
+       cells, with its length set from a 2 ns probe run of the same deck and
+       run once more with its own error taken off where it is still more than
+       1 ps off.
      - match bench, own row reference_length (``reference_error_ps`` within
        3 ps) at every corner.
    * - EN carried 2.2 um of NMOS gate and ENB 2.8 um of PMOS on x1 and x2, a
