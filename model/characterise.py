@@ -118,9 +118,12 @@ def free_run(folder, rail, width):
     start, spread = free.phase_at(spans[4][0], *inside(free, spans[4]))
     if spread > phase.AGREEMENT:
         raise phase.PhaseError(f"rail {rail}: opening phase estimates differ by {spread:.3f}")
-    print(f"rail {rail:.2f} V: period {free.period * 1e12:.1f} ps, opening phase {start:.3f}", file=sys.stderr)
+    # the cleared ring may hold TAP high, so that its first crossing of phase 0 makes no rise
+    lost = phase.rises_lost(waves, rail, spans[3][1], spans[4], start, free.period)
+    print(f"rail {rail:.2f} V: period {free.period * 1e12:.1f} ps, opening phase {start:.3f}, "
+          f"{lost} rise lost", file=sys.stderr)
     return {"period": free.period, "start_phase": start, "slope": phase.slopes(waves, rail, spans[4]),
-            "offset": spans[4][1] - spans[4][0] - FREE_RUN}
+            "offset": spans[4][1] - spans[4][0] - FREE_RUN, "rises_lost": lost}
 
 
 def inside(free, window):
@@ -220,6 +223,7 @@ def characterise(folder, code=None):
             "rails": RAILS,
             "period": [runs[rail]["period"] for rail in RAILS],
             "start_phase": [runs[rail]["start_phase"] for rail in RAILS],
+            "rises_lost": [runs[rail]["rises_lost"] for rail in RAILS],
             "slope": [runs[rail]["slope"] for rail in RAILS],
             "offset": [runs[rail]["offset"] for rail in RAILS],
             "window": window.result(),

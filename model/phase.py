@@ -185,3 +185,23 @@ def slopes(waves, rail, window):
     if len(values) < 6:
         raise PhaseError("too few crossings for a slope")
     return float(np.mean(values))
+
+
+def rises_lost(waves, rail, cleared, window, start, period):
+    """Crossings of phase 0 that made no TAP rise, in a free-running window from the cleared ring.
+
+    Phase 0 is a TAP rise, so from the opening phase the ring should make a
+    rise at each whole period. The channel counts the TAP rises after the last
+    clearing window closes; counted up to half a period past the third
+    crossing, they fall short of three by the crossings that made none.
+    """
+    opened, closed = window
+    first = 1.0 - start % 1.0
+    moment = opened + (first + 2.5) * period
+    if moment > closed - CLOSE_MARGIN:
+        raise PhaseError("the free-running window is too short for three crossings of phase 0")
+    rises = crossings(waves["time"], waves["v(tap)"], rail / 2, True)
+    made = int(np.sum((rises > cleared) & (rises <= moment)))
+    if made not in (2, 3):
+        raise PhaseError(f"{made} TAP rises where the phase crosses 0 three times")
+    return 3 - made

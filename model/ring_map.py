@@ -93,6 +93,11 @@ class Ring:
             self.window = spline(rails, data["window"])
             self.rails = rails
             self.start_rails, self.start = rails, np.unwrap(2 * np.pi * np.array(data["start_phase"])) / (2 * np.pi)
+            # crossings of phase 0 after clearing that make no TAP rise, measured in the free runs
+            self.rises_lost = np.array(data["rises_lost"], float)
+            if self.rises_lost.shape != rails.shape or not np.all(np.isin(self.rises_lost, (0, 1))):
+                raise ModelError("rises_lost needs a 0 or a 1 at every rail point")
+            self.rises_lost = self.rises_lost.astype(np.int64)
 
             # error of one window against the phase at which it closes, at each hold rail
             # The first window after a stretch leaves the ring held as the channel
@@ -159,8 +164,14 @@ class Ring:
         return np.interp(rail, self.noise_rails, self.transition_jitter) * np.sqrt(transitions) / period
 
     def counts(self, rail, windows=WINDOWS, jitter=True, seed=JITTER_SEED):
-        """TAP rises over a record of windows from the cleared ring, at each static rail."""
+        """TAP rises over a record of windows from the cleared ring, at each static rail.
+
+        The cleared ring holds TAP high, so where the free runs found its first
+        crossing of phase 0 making no rise, the count starts one lower; each
+        rail takes the nearest characterised point's finding.
+        """
         rail = np.atleast_1d(np.asarray(rail, float))
+        nearest = np.argmin(np.abs(rail[:, None] - self.rails[None, :]), axis=1)
         step = self.frequency_step(rail)
         theta = np.interp(rail, self.start_rails, self.start)
         e_open = self.tables_at(rail, self.open_tables)
@@ -168,7 +179,7 @@ class Ring:
         drift = self.drift_table[None, :] * (WINDOW_PERIOD - self.window(rail) - self.characterised_hold)[:, None]
         sigma = self.jitter(rail) if jitter else np.zeros_like(rail)
         random = np.random.default_rng(seed)
-        count = np.zeros(rail.shape, dtype=np.int64)
+        count = -self.rises_lost[nearest]
         return advance(theta, step, e_open, e_close, drift, sigma, windows, random, count)[0]
 
 

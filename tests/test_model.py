@@ -122,7 +122,7 @@ def characterisation():
     pair = [[k / 24, 0.001 * np.sin(2 * np.pi * (k / 24 + 210e-12 / 1.7e-9)), 420e-12] for k in range(24)]
     drift = [[k / 24, pair[k][1], 420e-12] for k in range(0, 24, 2)]
     return {"rails": rails, "period": [1.7e-9 - 2.5e-9 * (rail - 0.9) for rail in rails],
-            "start_phase": [0.6] * 15, "slope": [1e10] * 15, "window": [210e-12] * 15,
+            "start_phase": [0.6] * 15, "rises_lost": [0] * 15, "slope": [1e10] * 15, "window": [210e-12] * 15,
             "hold_rails": [0.90, 1.11, 1.32], "single": [single] * 3, "pair": [pair] * 3,
             "drift_rail": 1.11, "drift": drift,
             "hold_time": 1.8e-9, "drift_hold": 41.8e-9,
@@ -167,13 +167,28 @@ def test_error_of_the_closing_phase_agrees_between_rails(tmp_path):
         assert np.max(np.abs(table - expected)) < 1e-4
 
 
-@pytest.mark.parametrize("change", ["missing", "garbled", "not_finite"])
+def test_a_lost_first_rise_takes_one_count_off_where_it_was_found():
+    data = characterisation()
+    rails = np.array([0.90, 0.96, 1.02, 1.32])
+    clean = ring_map.Ring(data).counts(rails, windows=64, jitter=False)
+    data["rises_lost"] = [1] * 5 + [0] * 10
+    lost = ring_map.Ring(data).counts(rails, windows=64, jitter=False)
+    # 0.90 to 1.02 V lie nearest the first five points (0.90 to 1.02 V), 1.32 V does not
+    assert list(clean - lost) == [1, 1, 1, 0]
+    assert clean[0] > 0
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "not_finite", "lost_two", "lost_short"])
 def test_ring_refuses_bad_characterisation(tmp_path, change):
     data = characterisation()
     if change == "missing":
         del data["window"]
     elif change == "garbled":
         data["period"] = "fast"
+    elif change == "lost_two":
+        data["rises_lost"] = [2] * 15
+    elif change == "lost_short":
+        data["rises_lost"] = [1] * 14
     else:
         data["noise_v"] = [float("nan")] * 3
     path = tmp_path / "characterisation.json"
@@ -224,6 +239,36 @@ def test_block_errors_known_jump_width_and_sign():
     assert result["events"][0][0] == pytest.approx((2 * 0.5e-9 / period + 7.5) % 1, abs=2e-3)
     with pytest.raises(phase.PhaseError):
         phase.block_errors(ring_waves(rail, period, windows, jumps), rail, roles[:-1])
+
+
+def free_from_cleared(tap_high_at_start):
+    """Two clearing windows, then a free-running window of ten periods, with TAP on its orbit or held high."""
+    period, rail = 700e-12, 1.2
+    windows = [(0.5e-9, 1.0e-9), (1.5e-9, 2.0e-9), (3e-9, 3e-9 + 10 * period)]
+    waves = ring_waves(rail, period, windows, [0, 0, 0])
+    start = 1.0e-9 / period
+    if tap_high_at_start:
+        # high through the first crossing of a whole period inside the free window
+        first = 3e-9 + (np.ceil(start) - start) * period
+        waves["v(tap)"] = np.where(waves["time"] < first + 0.25 * period, rail, waves["v(tap)"])
+    return waves, rail, windows, start, period
+
+
+def test_rises_lost_known_answer_either_way():
+    waves, rail, windows, start, period = free_from_cleared(False)
+    assert phase.rises_lost(waves, rail, windows[1][1], windows[2], start % 1, period) == 0
+    waves, rail, windows, start, period = free_from_cleared(True)
+    assert phase.rises_lost(waves, rail, windows[1][1], windows[2], start % 1, period) == 1
+
+
+def test_rises_lost_refuses_a_short_window_and_extra_rises():
+    waves, rail, windows, start, period = free_from_cleared(False)
+    with pytest.raises(phase.PhaseError):
+        phase.rises_lost(waves, rail, windows[1][1], (windows[2][0], windows[2][0] + 2 * period), start, period)
+    # TAP at twice the ring's rate rises six times where the phase crosses 0 three times
+    waves["v(tap)"] = rail / 2 * (1 + np.tanh(8 * np.sin(4 * np.pi * waves["time"] / period)))
+    with pytest.raises(phase.PhaseError):
+        phase.rises_lost(waves, rail, windows[1][1], windows[2], start, period)
 
 
 def test_phase_reader_refuses_garbled_and_missing_files(tmp_path):

@@ -102,23 +102,65 @@ readers in a Python session on the stored runs of ``signoff sim
 signoff/droop_probe.toml model --corner tt`` with 24 phases). The block runs
 now take about 23 CPU-minutes a corner against 13 to 15 before.
 
-Remaining difference from the transistors
------------------------------------------
+Count one above the transistors
+-------------------------------
 
-The model's 64-window counts at tt stay one above the steps bench's at most
-rail steps and two above at 1.32 V (9, 10, 12, 13, 15, 17, 19, 21 against 8, 9,
-11, 12, 14, 16, 18, 19 with 12 phases and the error at the opening phase; 8,
-10, 12, 13, 15, 17, 19, 21 with 24 phases and the error at the closing phase,
-in the clean-clone CI run on commit 78f84fc). Two measured inputs account for it. A bench run of 64
-windows formed by the driver from bench sources, of the same width at the
-gates, counted 9 at 0.96 V and 20 at 1.32 V: one count above the steps bench at
-1.32 V, whose windows come from the one-shot. The model, from the same bench
-windows, counted one more again. The windows from the one-shot therefore run
-the ring for less time than bench windows of equal width at EN, and the two-
-window blocks still leave the model about 0.004 periods a window ahead. Neither
-was corrected in the model. The core sweep (design note "Lock widths against
-the core") later showed the model following the core alone within 0.0007
-period a window rms under bench windows.
+Up to commit a0eff54 the model's 64-window counts at tt stood one above the
+steps bench's at six of the eight rail steps and two above at 1.32 V (8, 10,
+12, 13, 15, 17, 19, 21 against 8, 9, 11, 12, 14, 16, 18, 19, in the clean-clone
+CI run on commit 78f84fc and after). An earlier bench run of 64 windows from
+bench sources had counted 9 at 0.96 V and 20 at 1.32 V, and this note put the
+gap down to the one-shot's windows running the ring for less time than bench
+windows and to the two-window blocks leaving the model about 0.004 period a
+window ahead. Neither held up. The runs below were made on the sources of
+commit f7ed394 at tt (extracted core, other blocks as schematics), with the
+model bench's own deck (``benches/model_phase.sp``) and its tables from
+``signoff sim signoff/droop_probe.toml model steps --corner tt``, in a Python
+session:
+
+- 64 windows of the channel's width from bench sources, 2 ns apart, after
+  four clearing windows, counted 9 at 0.96 V and 20 at 1.32 V, as before, and
+  the same 9 and 20 with 1 ns holds. The steps bench, whose windows come from
+  the one-shot, counted 9 and 19. Neither the hold nor the one-shot's path
+  makes the gap at 0.96 V.
+- A stretch from the cleared ring, then N windows of the channel's width, then
+  a readout, at six phases and 0.96 V: after 16 windows the error averaged
+  +0.0017 to +0.0024 period a window (after 1 window, +0.005 to +0.019). The
+  model's own mean error over its 64 windows at 0.96 V is +0.0017 period. The
+  map's advance a window is right.
+- The window after which each TAP rise came: at 0.96 V, from bench sources,
+  the transistors rose after windows 9, 15, 21, 28, 34, 41, 47, 54 and 60; the
+  model's phase crossed a whole period after windows 3, 9, 16, 22, 28, 35, 41,
+  47, 54 and 60. Every rise after the first agrees within one window, and the
+  model's first has no rise in the transistors. At 1.32 V the model's first
+  crossing, after window 2, has none either.
+
+Cause: the clearing windows leave TAP high (0.958 V when the first counted
+window opens at VRAIL 0.96 V, and high at 0.90 and 1.32 V as well), while the
+ring's opening phase from the cleared ring, 0.60 to 0.61 period, is one at
+which a free-running TAP is low, since phase 0 is a TAP rise. The first
+crossing of phase 0 finds TAP already high and makes no rise; from the next
+fall on, TAP follows the ring. In the free runs of that characterisation the
+ring made two TAP rises where its phase crossed 0 three times, at all 15 rail
+points. A loss of 0.015 period a window, which brought all eight counts to the
+transistors' on the model alone, stood in for this lost rise.
+
+Fix: each free run now counts the TAP rises after the last clearing window up
+to half a period past the third crossing of phase 0, and the
+characterisation keeps the shortfall (``rises_lost``, 0 or 1) at each rail
+point; the model's count from the cleared ring starts that much lower, with
+the nearest rail point's finding. The calibration takes up a constant count,
+so model_voltage_error and the insensitive ranges do not move (2.839 mV rms
+and 24.5 mV at tt, before and after). The counts at tt are now 7, 9, 11, 12,
+14, 16, 18 and 20 against the transistors' 8, 9, 11, 12, 14, 16, 18 and 19, and
+model_diff_counts is 1 (``signoff sim signoff/droop_probe.toml model steps
+--corner tt`` with the fix, one lost rise at each of the 15 rail points). The
+two steps still a count apart are those where the model's phase after 64
+windows lies within 0.006 period of a whole period (8.994 periods at 0.90 V and
+21.004 at 1.32 V from the opening), so that an error of 0.0001 period a window
+decides the count. At 1.32 V the steps bench's ring also ends one rise short
+of the bench-source run, whose last rise came after its last window; how far
+apart the two rings end was not measured.
 
 Planted faults on the model
 ---------------------------
