@@ -196,11 +196,8 @@ def noise_run(folder):
     return [found[rail] for rail in HOLD_RAILS]
 
 
-def characterise(folder, code=None):
-    """Every block run of the corner, as one dictionary."""
-    if code is None:
-        code = trim_code(folder)
-        print(f"trim_code = {code}")
+def characterise(folder, code):
+    """Every block run of the corner with the corner's trim code, as one dictionary."""
     with ThreadPoolExecutor(WORKERS) as pool:
         window = pool.submit(window_run, folder, code)
         noise = pool.submit(noise_run, folder)
