@@ -78,7 +78,10 @@ capture) is still to come, so nothing covers it yet.
      - medium
      - Every rail step starts from the cleared ring.
      - steps bench (count_monotonic, and model_agreement, where the model
-       starts from the phase that the cleared ring opens at).
+       starts from the phase that the cleared ring opens at, and from the
+       TAP level that clearing leaves: its first crossing of phase 0 makes
+       no rise, which the free runs measure; design note "Window error in
+       the ring model").
    * - At 2.0 GHz and a 170 ps window the last step rises 1.02 counts, so
        0.15 ps of rail-dependent window change breaks count_monotonic.
      - medium

@@ -23,10 +23,11 @@ CLK --> delay_line --CLKD--> one_shot --S/SB--> level_shifter (start) --SR--+
 ## Results
 
 The figures below come from a clean-clone run of `taskset -c 0,1 bash
-.ci/run` on 2026-12-25 on commit 9e7b5dd (`signoff run
+.ci/run` on 2026-12-25 on commit 2dcc7f7 (`signoff run
 signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`), which
 ended SIGNOFF PASS for gated_ring and SIGNOFF OPEN for droop_probe, with
-window_edges the one open row. Later commits changed only documents. The gated ring core is the
+window_edges the one open row; a second clean-clone run on 6 cores at the
+same time gave the same figures. Later commits changed only documents. The gated ring core is the
 extracted layout (capacitance only) in every bench; every other block is its
 schematic, with junction areas and estimated wire loads. The model rows come
 from the error model, built at each corner from block runs of that extracted
@@ -48,7 +49,7 @@ benches, which measure an earlier window, pick 1.
 | window_edges (window.edge_ps) | at most 30 ps | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | open at ss_cold, 0.90 V |
 | power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 295.4 (VDDQ 57.1, VRAIL 238.3) | | | met |
 | model_voltage_error (model.verr_rms_mv), model, 4096 windows | at most 4 mV rms | 2.84 | 2.70 | 2.74 | met |
-| model_agreement (steps.model_diff_counts), tt | at most 2 counts | 2 (model 8, 10, 12, 13, 15, 17, 19, 21) | | | met |
+| model_agreement (steps.model_diff_counts), tt | at most 2 counts | 1 (model 7, 9, 11, 12, 14, 16, 18, 20) | | | met |
 | insensitive_range (model.insens_max_mv), model, stretch | at most 5 mV | 24.5 | 21.0 | 25.5 | printed only (missed) |
 | hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | 0 | 0 | 0 | printed only (met) |
 | function_typical (chain.count_error), tt | at most 2 toggles | 0 / 0 | | | met |
@@ -61,7 +62,7 @@ benches, which measure an earlier window, pick 1.
 | flow_hold_slack (flow.hold_slack_ns), flow, slow and fast with 5% derate | at least 0 ns | 0.011 | | | met |
 | flow_route_violations (flow.route_violations), flow | 0 | 0 | | | met |
 | core_count_match (core.count_error), gated_ring.toml, extracted core | at most 2 toggles | 1 / 0 | 1 / 1 | 0 / 1 | met |
-| reference_length (own row, match.reference_error_ps) | -3 to 3 ps | 0.09 / 0.01 | 0.05 / 0.02 | -0.13 / 0.00 | met |
+| reference_length (own row, match.reference_error_ps) | -3 to 3 ps | 0.29 / 0.71 | 0.15 / 0.02 | -0.03 / 0.71 | met |
 | rail_step_match (own row, rail_step.count_error) | at most 2 toggles | 2 | 0 | 2 | met |
 | second_burst_match (own row, second_burst.count_error), tt, from three held edges | at most 2 toggles | 0 / 0 | | | met |
 | delay_step (own row, delay_line.step_min_ps) | at least 1 ps | 42.4 | 59.2 | 23.9 | met |
@@ -144,8 +145,8 @@ Redraw the datasheet's plots from a whole droop_probe run:
     make plots
 
 Run the tests (the unit tests of the counting code, the model and the plots,
-the sequencer's Icarus bench and both sign-off configurations, about 133
-minutes on 2 cores):
+the sequencer's Icarus bench and both sign-off configurations, about 107 minutes
+on 2 cores):
 
     make test
 
@@ -189,75 +190,103 @@ more than one deck: `match` and `startup` (the gated and the reference run feed
 the shifters from different cells), `chain` and `second_burst` (a compiled
 sequencer runs once a process), `steps` (eight one-thread runs, four at a
 time, beside the model's block runs), `model` (`model/characterise.py`, block
-runs on six threads), `flow` (`flow/run.py`, the OpenROAD flow) and
+runs on six threads; in one sign-off run, the model and steps benches at tt
+share one set of block runs, which the first of them to ask runs and leaves
+under a hash of its inputs for the other), `flow` (`flow/run.py`, the OpenROAD flow) and
 `seq_bench` (the Icarus testbench). The match decks place the blocks that both
 runs share first, because mismatch is drawn in netlist order.
 
 The CPU time of a run is the user plus system time of `signoff sim
 signoff/droop_probe.toml BENCH --corner tt` under `/usr/bin/time -v`, divided
-by the corner points it ran (two rail ends where the bench has both). Each
-was run on 8 cores with other benches running beside it: the model, match,
-chain, startup, power and steps figures on the sources of commit 9e7b5dd, the others
-on commit dcbd05c, whose benches 9e7b5dd does not change. Runs at
-ss_cold take longer than at tt, so the last column is an estimate; the whole
-clean-clone `.ci/run` below is measured.
+by the corner points it ran (two rail ends where the bench has both). The
+match, model and steps figures were run on commit 2dcc7f7 on six otherwise idle
+cores (`taskset -c 2-7`, with the 2-core CI run below on cores 0 and 1). The
+others were run on commit 9e7b5dd or dcbd05c, whose benches the later commits
+do not change, on 8 cores with other benches beside them; the match bench took
+2.8 CPU-minutes a run that way against 1.8 on idle cores, so those figures are
+high by up to about a half. Runs at ss_cold take longer than at tt, so the
+last column is an estimate; the whole clean-clone `.ci/run` below is measured.
 
-| Bench | Runs in CI | CPU-minutes a run (tt) | CPU-minutes in all |
-|---|---|---|---|
-| match (6 corner points and 30 mismatch samples) | 36 | 2.8 | 101 |
-| model (three corners and three for its planted fault; six threads) | 6 | 9.2 | 55 |
-| chain | 6 | 5.0 | 30 |
-| steps (one model characterisation and eight rail steps) | 1 | 26.7 | 27 |
-| startup (both supply orders) | 3 | 4.3 | 13 |
-| second_burst | 2 | 4.1 | 8 |
-| delay_line | 3 | 2.6 | 8 |
-| hold (1 us hold, clock stopped in the hold) | 3 | 2.5 | 8 |
-| rail_step | 3 | 2.5 | 7 |
-| window (reltol 1e-4; three corners, and three for its planted fault) | 12 | 0.5 | 7 |
-| power (reltol 1e-4) | 1 | 2.9 | 3 |
+| Bench | Runs in CI | CPU-minutes a run (tt) | CPU-minutes in all | Measured |
+|---|---|---|---|---|
+| match (6 corner points and 30 mismatch samples) | 36 | 1.8 | 64 | idle cores, 2dcc7f7 |
+| model (three corners and three for its planted fault; six threads) | 6 | 7.8 | 47 | idle cores, 2dcc7f7 |
+| chain | 6 | 5.0 | 30 | loaded, 9e7b5dd |
+| steps (eight rail steps; the block runs are the model bench's) | 1 | 11.7 | 12 | idle cores, 2dcc7f7 |
+| startup (both supply orders) | 3 | 4.3 | 13 | loaded, 9e7b5dd |
+| second_burst | 2 | 4.1 | 8 | loaded, 9e7b5dd |
+| delay_line | 3 | 2.6 | 8 | loaded, dcbd05c |
+| hold (1 us hold, clock stopped in the hold) | 3 | 2.5 | 8 | loaded, dcbd05c |
+| rail_step | 3 | 2.5 | 7 | loaded, dcbd05c |
+| window (reltol 1e-4; three corners, and three for its planted fault) | 12 | 0.5 | 7 | loaded, dcbd05c |
+| power (reltol 1e-4) | 1 | 2.9 | 3 | loaded, 9e7b5dd |
 
 The flow, the sequencer's Icarus bench, the unit tests and gated_ring.toml
 (DRC, LVS and the core bench) were not timed alone; they are in the whole
-figure below.
+figures below.
 
-The whole clean-clone `taskset -c 0,1 bash .ci/run` on commit 9e7b5dd, run
-under `/usr/bin/time -v` with an empty HOME, took 260 CPU-minutes (15542 s
-user, 68 s system) and 133 minutes on 2 cores, and passed. It needs 170
-CPU-minutes and 105 minutes to fit CI on 2 cores, so CI does not yet land on
-a 2-core machine. Work on the model ran on other cores of the same machine
-for the first minutes of that run. Commit 9e7b5dd was not run on 8 cores; the
-last 8-core run, on commit 78f84fc, took 377 CPU-minutes (user) and 56
-minutes.
+Whole clean-clone `.ci/run` on commit 2dcc7f7, each with an empty HOME under
+`/usr/bin/time -v`, the two at the same time on one 8-core machine:
+
+| Run | CPU-minutes (user + system) | Wall | Result |
+|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run` (2 cores) | 210 (12571 s + 58 s) | 107 minutes | passed |
+| `taskset -c 2-7 bash .ci/run` (6 cores) | 234 (13973 s + 67 s) | 43 minutes | passed |
+
+Commit 2dcc7f7 was not run on all 8 cores. The 2-core run fits CI's 120
+minutes, but not the 170 CPU-minutes and 105 minutes that the CPU budget sets
+for a 2-core machine, which leave room for the blocks still to be drawn. The
+same work took more CPU time on six busy cores than on two, as the match
+bench did on loaded cores above. Before these
+commits the 2-core run took 260 CPU-minutes and 133 minutes (commit 9e7b5dd),
+and the last 8-core run 377 CPU-minutes (user) and 56 minutes (commit
+78f84fc).
+
+Changes of this round, with figures at tt before (commit a0eff54) and after
+(commit 2dcc7f7), each pair run side by side or one after the other on the idle
+cores named above:
+
+| Bench at tt | Change | CPU before | CPU after | Figures before | Figures after |
+|---|---|---|---|---|---|
+| match, 0.90 / 1.32 V | the reference's length from a 2 ns probe run, so the full run runs once | 224 s | 212 s | counts 8 and 7 / 19 and 19, reference error 0.09 / 0.01 ps | counts 8 and 7 / 19 and 19, reference error 0.29 / 0.71 ps |
+| model and steps | steps reads the model bench's block runs | steps alone 1111 s, with block runs of its own; the model alone 466 s (on 2dcc7f7) | 1170 s for both | model_voltage_error 2.839 mV; model_diff_counts 2 | model_voltage_error 2.839 mV; model_diff_counts 1 (see below) |
+
+The reference error may move anywhere inside 1 ps, below which the bench does
+not run the reference again; in the clean-clone runs 34 of the 36 match runs
+ran one full reference and two ran a second one. model_diff_counts moved
+because of the model's count rule, not the sharing (design note "Window error
+in the ring model"): the block runs and model_voltage_error are the same.
 
 The model bench took 23 CPU-minutes a corner before commit 9e7b5dd (1383 s at
-tt, gear at a 5 ps largest step). It now runs the ring with the trapezoidal
-rule at 10 ps, holds 1 ns after each window, with the rest of the channel's
-hold taken from the drift run, and clears the ring in 1.2 periods; the design
-note "Model bench numerics" gives the runs behind each change. It stays above
-the 6 CPU-minutes a corner that the CPU budget asks for.
+tt, gear at a 5 ps largest step, on loaded cores). It now runs the ring with
+the trapezoidal rule at 10 ps, holds 1 ns after each window, with the rest of
+the channel's hold taken from the drift run, and clears the ring in 1.2
+periods; the design note "Model bench numerics" gives the runs behind each
+change. At 7.8 CPU-minutes at tt it stays above the 6 CPU-minutes a corner
+that the CPU budget asks for.
 
-| Model at tt | Before (dcbd05c) | After (9e7b5dd) |
+| Model at tt | Before (dcbd05c) | After (9e7b5dd and later) |
 |---|---|---|
-| CPU time | 1383 s | 549 s |
+| CPU time | 1383 s (loaded) | 549 s (loaded), 466 s (idle, 2dcc7f7) |
 | model_voltage_error | 2.752 mV | 2.839 mV |
 | insensitive range (widest) | 25.0 mV | 24.5 mV |
 | window error, peak to peak | 39.73 ps | 39.87 ps |
 | hold drift (largest) | 0.063 period/us | 0.175 period/us |
 | planted fault at ff_hot (model_voltage_error) | 4.29 mV | 4.12 mV |
 
-In the clean-clone run named above, model_voltage_error moved at the
-other corners as well, from 3.19 to 2.70 mV at ss_cold and from 2.25 to
-2.74 mV at ff_hot, and the widest insensitive range at ff_hot from 20.5 to
-25.5 mV. These moves are larger than the 0.09 mV at tt; they were not taken
-apart into the integration step and the holds.
+In the clean-clone runs on commits 9e7b5dd and 2dcc7f7, model_voltage_error
+moved at the other corners as well, from 3.19 to 2.70 mV at ss_cold and from
+2.25 to 2.74 mV at ff_hot, and the widest insensitive range at ff_hot from
+20.5 to 25.5 mV. These moves are larger than the 0.09 mV at tt; they were not
+taken apart into the integration step and the holds.
 
 Fewer phases or rail points were tried and dropped. At 12 phases the two
 halves of one characterisation gave 2.73 and 1.75 mV, so the tables are not
 resolved; the rail points stay every 30 mV, because at 60 mV the planted
 fault gave 3.2 to 3.4 mV at ff_hot and was no longer caught.
 
-The long decks are unchanged. On the gated match deck at tt, 0.90 V (64
-windows, trim code 1), these settings were tried:
+The long decks keep their 10 ps largest step. On the gated match deck at tt,
+0.90 V (64 windows, trim code 1), these settings were tried:
 
 | Settings of the gated match deck | CPU (s) | Time points | Mean window (ps) | Count |
 |---|---|---|---|---|
@@ -272,8 +301,27 @@ windows, trim code 1), these settings were tried:
 Every step of the holds is taken at the 10 ps limit, but the steps inside the
 windows cost the most: half the time points save a quarter of the time, and a
 100 ps limit in the holds under-resolves the enable edges and loses a toggle.
-KLU gave the same waves on this deck, but whole match and chain runs at tt
-took 4% and 0% less time than with the sparse solver, and the power bench
+ngspice takes one largest step for a whole transient, so the holds cannot
+take a larger one alone. Smaller limits than 100 ps did no better, in runs of
+the same deck without its trim search on commit a0eff54 (gear, ngspice alone
+under `/usr/bin/time`, eight at a time on 8 cores):
+
+| Largest step | CPU at 0.90 V (s) | Window / count at 0.90 V | CPU at 1.32 V (s) | Window / count at 1.32 V |
+|---|---|---|---|---|
+| 10 ps (the bench's) | 98 | 223.49 ps / 8 | 120 | 202.20 ps / 19 |
+| 20 ps | 75 | 222.73 ps / 7 | 106 | 199.04 ps / 19 |
+| 30 ps | 88 | 222.20 ps / 7 | 97 | 199.29 ps / 19 |
+| 50 ps | 81 | 222.53 ps / 7 | 98 | 199.46 ps / 19 |
+
+Each larger limit moved the window by 0.8 to 3.2 ps and lost the toggle at
+0.90 V, so no bench takes one. The chain decks run on for 29 ns (32 windows)
+and 61 ns (16 windows) after BUSY falls, and the count is read at the end (one
+run of each at tt, 0.90 V). At about 3.7 ms a hold time point, an estimate from
+the 20 ps run's saving, cutting those tails would save about 1.3 CPU-minutes
+over the eight runs; it was not done.
+
+KLU gave the same waves on the gated match deck, but whole match and chain runs
+at tt took 4% and 0% less time than with the sparse solver, and the power bench
 read 321.6 uW with KLU against 295.4 uW, so the benches keep the sparse
 solver. The trapezoidal rule agrees with the tighter runs within 0.2 ps, 0.5
 ps nearer than gear at 10 ps, for 7% less time; it was not run at the other
@@ -302,28 +350,23 @@ Measured but not rows of the specification:
 - insensitive_range, a stretch row, is missed at every corner: the model's
   widest flat range is 21 to 25.5 mV against 5 mV, at the lock where the
   window is one stage delay long (tt, ss_cold) or two (ff_hot).
-- The model's 64-window counts at tt stay one above the transistors' at six
-  of the eight rail steps and two above at 1.32 V, which meets
-  model_agreement only at its limit. The core alone agrees with the model
-  within 0.0007 period a window rms under bench windows, and an earlier run
-  of bench windows through the whole driver path counted one more than the
-  one-shot's windows at 1.32 V, which points at the windows that the one-shot
-  forms. It was not corrected (design note "Window error in the ring
-  model"). From the model's tables of the run named above and the steps
-  bench's counts at tt, two changes were tried on the model alone: a window
-  shorter by a fixed 4 to 18 ps still leaves one to five steps a count
-  apart, while a loss of 0.015 period a window at every rail brings all
-  eight steps to the transistors' counts. The block runs' own window errors
-  average within 0.002 period of zero, so the loss comes from something that
-  the block runs leave out; it was not found. The windows that the steps and
-  match benches print (223.5 ps at 0.90 V) are not the model's (228.1 ps):
-  a 25 ns run of the steps deck gives 228.1 ps at half the rail, like the
-  model's window run, and the benches take half of the enable's highest
-  value, which an overshoot to 1.028 V lifts to 0.514 V.
+- The model's 64-window counts at tt were one above the transistors' at six
+  of the eight rail steps and two above at 1.32 V. The cause was the count
+  rule: clearing leaves TAP high, so the ring's first crossing of phase 0
+  makes no rise. The free runs now measure that lost rise (one at every rail
+  point) and the model's count starts one lower, so model_diff_counts is 1:
+  the model reads 7 and 20 against 8 and 19 at 0.90 and 1.32 V, where its
+  phase after 64 windows lies within 0.006 period of a whole period, and
+  agrees at the six steps between (design note "Window error in the ring
+  model"). The windows that the steps and match benches print (223.5 ps at
+  0.90 V) are not the model's (228.1 ps): a 25 ns run of the steps deck gives
+  228.1 ps at half the rail, like the model's window run, and the benches take
+  half of the enable's highest value, which an overshoot to 1.028 V lifts to
+  0.514 V.
 - The sequencer's power estimate, 1444 uW at 100 MHz, is far over the
   architecture's 40 uW budget, because neither clock is gated.
-- The whole clean-clone CI takes 260 CPU-minutes and 133 minutes on 2
+- The whole clean-clone CI takes 210 CPU-minutes and 107 minutes on 2
   cores, against the 170 CPU-minutes and 105 minutes that a 2-core machine
-  needs. The model bench takes about 9 CPU-minutes a corner at tt against 6,
-  the steps bench still runs a characterisation of its own, and the long
-  decks are not yet cut (section "Benches and CPU time").
+  needs. The model bench takes 7.8 CPU-minutes at tt against 6, and the long
+  decks keep their 10 ps largest step, since larger ones moved the windows and
+  the counts (section "Benches and CPU time").

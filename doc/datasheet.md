@@ -136,7 +136,7 @@ from the kit's stock OpenROAD flow on the sequencer.
 
 | Run | What was run | Verdict |
 |---|---|---|
-| 9e7b5dd | Clean-clone `taskset -c 0,1 bash .ci/run` on 2026-12-25 on commit 9e7b5dd: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow. Later commits changed only documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges open) |
+| 2dcc7f7 | Clean-clone `taskset -c 0,1 bash .ci/run` on 2026-12-25 on commit 2dcc7f7: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow; a second clean-clone run on 6 cores at the same time gave the same figures. Later commits changed only documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges open) |
 | core sweep | `make core-sweep` at tt, once, on the design of 78f84fc | no verdict; recorded in the design note "Lock widths against the core" |
 
 The corners are tt (27 C, VDDQ 1.2 V, VRAIL 1.2 V), ss_cold (-20 C, VDDQ
@@ -147,33 +147,33 @@ specification does not set the row.
 
 | Row (figure) | Limit | Source | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|---|
-| gated_count_match (match.count_error), 64 windows at 500 MHz | at most 2 toggles | schematic | 1 / 0 | 1 / 0 | 0 / 0 | 9e7b5dd | met |
-| count_match_mismatch (match.within_2), 0.90 V, 30 samples | at least 0.96 | schematic | not run | 1.00 (30 of 30) | not run | 9e7b5dd | met |
-| count_monotonic (steps.min_rise_counts) | at least 1 count | schematic | 1 | not run | not run | 9e7b5dd | met |
-| window_width (window.width_ps) | 150 to 250 ps | schematic | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | 9e7b5dd | met |
-| window_edges (window.edge_ps) | at most 30 ps | schematic | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | 9e7b5dd | not met at ss_cold, 0.90 V |
-| power (power.total_uw), 1.2 V, 100 MHz | at most 300 uW | schematic | 295.4 | not run | not run | 9e7b5dd | met |
-| model_voltage_error (model.verr_rms_mv), 4096 windows | at most 4 mV rms | model | 2.84 | 2.70 | 2.74 | 9e7b5dd | met |
-| model_agreement (steps.model_diff_counts) | at most 2 counts | model against schematic | 2 | not run | not run | 9e7b5dd | met |
-| insensitive_range (model.insens_max_mv), stretch | at most 5 mV | model | 24.5 | 21.0 | 25.5 | 9e7b5dd | printed only, missed |
-| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | schematic | 0 | 0 | 0 | 9e7b5dd | printed only |
-| function_typical (chain.count_error) | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | 9e7b5dd | met |
-| function_readout (chain.readout_error) | 0 counts | schematic with RTL | 0 / 0 | 0 / 0 | 0 / 0 | 9e7b5dd | met |
-| startup (startup.count_error), both supply orders | at most 2 toggles | schematic with RTL | 0, 0 | 1, 0 | 0, 0 | 9e7b5dd | met |
-| sequencer_bench (seq_bench.failures) | 0 | RTL in Icarus | 0 | not run | not run | 9e7b5dd | met |
-| sequencer_reset (seq_bench.reset_unknown_bits) | 0 | RTL in Icarus | 0 | not run | not run | 9e7b5dd | met |
-| flow_clock (flow.clock_period_ns) | at most 2.0 ns | flow, slow and fast Liberty | 2.000 | not run | not run | 9e7b5dd | met |
-| flow_setup_slack (flow.setup_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.000 | not run | not run | 9e7b5dd | met |
-| flow_hold_slack (flow.hold_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.011 | not run | not run | 9e7b5dd | met |
-| flow_route_violations (flow.route_violations) | 0 | flow | 0 | not run | not run | 9e7b5dd | met |
-| core_count_match (core.count_error), ring core alone | at most 2 toggles | extracted layout | 1 / 0 | 1 / 1 | 0 / 1 | 9e7b5dd | met |
-| reference_length (match.reference_error_ps) | -3 to 3 ps | schematic | 0.09 / 0.01 | 0.05 / 0.02 | -0.13 / 0.00 | 9e7b5dd | met |
-| rail_step_match (rail_step.count_error) | at most 2 toggles | schematic | 2 | 0 | 2 | 9e7b5dd | met |
-| second_burst_match (second_burst.count_error), from three held edges | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | 9e7b5dd | met |
-| delay_step (delay_line.step_min_ps) | at least 1 ps | schematic | 42.4 | 59.2 | 23.9 | 9e7b5dd | met |
-| delay_range (delay_line.range_ps) | at least 1000 ps | schematic | 1485 | 2547 | 1025 | 9e7b5dd | met |
-| Trim code chosen by the window bench at VRAIL 1.11 V | | schematic | 0 | 0 | 2 | 9e7b5dd | printed only |
-| CLKD to CNT delay, earliest first change to latest last change (chain bench) | | schematic with RTL | 0.16 to 1.46 ns | 0.45 to 1.93 ns | 0.03 to 1.76 ns | 9e7b5dd | printed only |
+| gated_count_match (match.count_error), 64 windows at 500 MHz | at most 2 toggles | schematic | 1 / 0 | 1 / 0 | 0 / 0 | 2dcc7f7 | met |
+| count_match_mismatch (match.within_2), 0.90 V, 30 samples | at least 0.96 | schematic | not run | 1.00 (30 of 30) | not run | 2dcc7f7 | met |
+| count_monotonic (steps.min_rise_counts) | at least 1 count | schematic | 1 | not run | not run | 2dcc7f7 | met |
+| window_width (window.width_ps) | 150 to 250 ps | schematic | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | 2dcc7f7 | met |
+| window_edges (window.edge_ps) | at most 30 ps | schematic | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | 2dcc7f7 | not met at ss_cold, 0.90 V |
+| power (power.total_uw), 1.2 V, 100 MHz | at most 300 uW | schematic | 295.4 | not run | not run | 2dcc7f7 | met |
+| model_voltage_error (model.verr_rms_mv), 4096 windows | at most 4 mV rms | model | 2.84 | 2.70 | 2.74 | 2dcc7f7 | met |
+| model_agreement (steps.model_diff_counts) | at most 2 counts | model against schematic | 1 | not run | not run | 2dcc7f7 | met |
+| insensitive_range (model.insens_max_mv), stretch | at most 5 mV | model | 24.5 | 21.0 | 25.5 | 2dcc7f7 | printed only, missed |
+| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | schematic | 0 | 0 | 0 | 2dcc7f7 | printed only |
+| function_typical (chain.count_error) | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | 2dcc7f7 | met |
+| function_readout (chain.readout_error) | 0 counts | schematic with RTL | 0 / 0 | 0 / 0 | 0 / 0 | 2dcc7f7 | met |
+| startup (startup.count_error), both supply orders | at most 2 toggles | schematic with RTL | 0, 0 | 1, 0 | 0, 0 | 2dcc7f7 | met |
+| sequencer_bench (seq_bench.failures) | 0 | RTL in Icarus | 0 | not run | not run | 2dcc7f7 | met |
+| sequencer_reset (seq_bench.reset_unknown_bits) | 0 | RTL in Icarus | 0 | not run | not run | 2dcc7f7 | met |
+| flow_clock (flow.clock_period_ns) | at most 2.0 ns | flow, slow and fast Liberty | 2.000 | not run | not run | 2dcc7f7 | met |
+| flow_setup_slack (flow.setup_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.000 | not run | not run | 2dcc7f7 | met |
+| flow_hold_slack (flow.hold_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.011 | not run | not run | 2dcc7f7 | met |
+| flow_route_violations (flow.route_violations) | 0 | flow | 0 | not run | not run | 2dcc7f7 | met |
+| core_count_match (core.count_error), ring core alone | at most 2 toggles | extracted layout | 1 / 0 | 1 / 1 | 0 / 1 | 2dcc7f7 | met |
+| reference_length (match.reference_error_ps) | -3 to 3 ps | schematic | 0.29 / 0.71 | 0.15 / 0.02 | -0.03 / 0.71 | 2dcc7f7 | met |
+| rail_step_match (rail_step.count_error) | at most 2 toggles | schematic | 2 | 0 | 2 | 2dcc7f7 | met |
+| second_burst_match (second_burst.count_error), from three held edges | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | 2dcc7f7 | met |
+| delay_step (delay_line.step_min_ps) | at least 1 ps | schematic | 42.4 | 59.2 | 23.9 | 2dcc7f7 | met |
+| delay_range (delay_line.range_ps) | at least 1000 ps | schematic | 1485 | 2547 | 1025 | 2dcc7f7 | met |
+| Trim code chosen by the window bench at VRAIL 1.11 V | | schematic | 0 | 0 | 2 | 2dcc7f7 | printed only |
+| CLKD to CNT delay, earliest first change to latest last change (chain bench) | | schematic with RTL | 0.16 to 1.46 ns | 0.45 to 1.93 ns | 0.03 to 1.76 ns | 2dcc7f7 | printed only |
 
 The transistor counts of count_monotonic and the model's counts at the eight
 rail steps are in the count plot below. The match bench at ss_cold, 0.90 V,
@@ -189,10 +189,10 @@ the typical corner, given beside the channel's figure and not part of the row.
 
 | Part | Power (uW) | Source | Run |
 |---|---|---|---|
-| Channel, VDDQ | 57.1 | schematic | 9e7b5dd |
-| Channel, VRAIL | 238.3 | schematic | 9e7b5dd |
-| Sequencer, VDDQ, both clocks at 100 MHz | 1444.4 (estimate) | flow's power report | 9e7b5dd |
-| Channel and sequencer | 1739.8 (estimate) | sum | 9e7b5dd |
+| Channel, VDDQ | 57.1 | schematic | 2dcc7f7 |
+| Channel, VRAIL | 238.3 | schematic | 2dcc7f7 |
+| Sequencer, VDDQ, both clocks at 100 MHz | 1444.4 (estimate) | flow's power report | 2dcc7f7 |
+| Channel and sequencer | 1739.8 (estimate) | sum | 2dcc7f7 |
 
 ## Area
 
@@ -204,8 +204,8 @@ diffusion), and twice that for wiring. The kit's wire loads take no area.
 
 | Part | Instances | Devices each | Area (um2) | Source | Run |
 |---|---|---|---|---|---|
-| gated_ring core, drawn 36.3 x 32.8 um | 1 | 40 | 1192 | extracted layout | 9e7b5dd |
-| sequencer, standard cells without fill, in a core of 140.2 x 136.1 um | 1 | | 12434 | OpenROAD flow | 9e7b5dd |
+| gated_ring core, drawn 36.3 x 32.8 um | 1 | 40 | 1192 | extracted layout | 2dcc7f7 |
+| sequencer, standard cells without fill, in a core of 140.2 x 136.1 um | 1 | | 12434 | OpenROAD flow | 2dcc7f7 |
 | delay_line | 1 | 189 | 147 | estimate from devices | |
 | one_shot | 1 | 33 | 153 | estimate from devices | |
 | level_shifter | 3 | 10 | 158 | estimate from devices | |
@@ -213,7 +213,7 @@ diffusion), and twice that for wiring. The kit's wire loads take no area.
 | tspc_counter | 1 | 72 | 76 | estimate from devices | |
 | schmitt_buf | 4 | 16 | 93 | estimate from devices | |
 | Undrawn blocks in all | | | 1419 | estimate from devices | |
-| Channel and sequencer, cells and estimates | | | 15045 | sum | 9e7b5dd |
+| Channel and sequencer, cells and estimates | | | 15045 | sum | 2dcc7f7 |
 
 Treat the estimates as a lower bound. The same rule gives 116 um2 for the ring
 core, which was drawn for matching with a tie column, equal stage wires and a
@@ -228,13 +228,13 @@ sg13g2_dfrbp_1), whose Liberty areas are 0.80 to 1.29 times the estimate.
 
 The 64-window count at the eight rail steps at tt, on transistors and on the
 model, each from the cleared ring. Made by `doc/plots.py` from the steps bench
-of the run 9e7b5dd (`spec/steps/tt/command.log`).
+of the run 2dcc7f7 (`spec/steps/tt/command.log`).
 
 ![Calibrated rail error of the model at each corner](model_error.png)
 
 The model's calibrated rail error over 4096 windows at each corner, with the
 insensitive ranges shaded and each corner's largest error marked. Made by
-`doc/plots.py` from the model bench of the run 9e7b5dd
+`doc/plots.py` from the model bench of the run 2dcc7f7
 (`spec/model/<corner>/model_sweep.csv` and `model_ranges.json`).
 
 ![Window against the trim code at each corner](window_vs_trim.png)
@@ -242,7 +242,7 @@ insensitive ranges shaded and each corner's largest error marked. Made by
 The window at the ring's gates for each trim code at VRAIL 1.11 V, where the
 window bench chooses the code, with the chosen codes ringed and the
 specification's 150 to 250 ps shaded. A cross on the axis marks a code that
-gave no window. Made by `doc/plots.py` from the window bench of the run 9e7b5dd
+gave no window. Made by `doc/plots.py` from the window bench of the run 2dcc7f7
 (`spec/window/<corner>_vrail_0.9/run.log`).
 
 ![Drawn ring core](gated_ring_layout.png)
@@ -318,12 +318,13 @@ missed at every corner: the model's widest flat range is 24.5, 21.0 and
 is one stage delay long (tt and ss_cold) or two (ff_hot). A rail inside such a
 range reads as its middle, which the calibrated error row includes.
 
-The model_agreement row is met at its limit: the model's 64-window counts at
-tt are one above the transistors' at six of the eight rail steps and two
-above at 1.32 V. The design note "Window error in the ring model" gives what
-was measured of the cause. On the model alone, a loss of 0.015 period a
-window at every rail brings all eight steps to the transistors' counts; what
-the block runs leave out to cause it was not found.
+The model_agreement row is met with a count to spare: the model's
+64-window counts at tt equal the transistors' at six of the eight rail steps
+and are one apart at 0.90 and 1.32 V, where the model's phase after 64
+windows lies within 0.006 period of a whole period. Clearing leaves TAP high,
+so the ring's first crossing of phase 0 makes no rise; the model's free runs
+measure that lost rise and its count starts one lower (design note "Window
+error in the ring model").
 
 The sequencer's power estimate from the flow, 1444 uW at 100 MHz, is far over
 the architecture's budget of 40 uW for the sequencer, because neither of its
