@@ -27,7 +27,8 @@ The figures below come from a clean-clone run of `taskset -c 0,1 bash
 signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`), which
 ended SIGNOFF PASS for gated_ring and SIGNOFF OPEN for droop_probe, with
 window_edges the one open row; a second clean-clone run on 6 cores at the
-same time gave the same figures. Later commits changed only documents. The gated ring core is the
+same time, and an 8-core run on commit c401b4f (2dcc7f7 with a test file's
+last newline), gave the same figures. Later commits changed only documents. The gated ring core is the
 extracted layout (capacitance only) in every bench; every other block is its
 schematic, with junction areas and estimated wire loads. The model rows come
 from the error model, built at each corner from block runs of that extracted
@@ -232,8 +233,9 @@ Whole clean-clone `.ci/run` on commit 2dcc7f7, each with an empty HOME under
 |---|---|---|---|
 | `taskset -c 0,1 bash .ci/run` (2 cores) | 210 (12571 s + 58 s) | 107 minutes | passed |
 | `taskset -c 2-7 bash .ci/run` (6 cores) | 234 (13973 s + 67 s) | 43 minutes | passed |
+| `bash .ci/run` (8 cores, alone, on commit c401b4f) | 238 (14217 s + 64 s) | 35 minutes | passed, the same figures |
 
-Commit 2dcc7f7 was not run on all 8 cores. The 2-core run fits CI's 120
+Commit c401b4f adds only the last newline of a test file to 2dcc7f7. The 2-core run fits CI's 120
 minutes, but not the 170 CPU-minutes and 105 minutes that the CPU budget sets
 for a 2-core machine, which leave room for the blocks still to be drawn. The
 same work took more CPU time on six busy cores than on two, as the match

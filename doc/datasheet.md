@@ -136,7 +136,7 @@ from the kit's stock OpenROAD flow on the sequencer.
 
 | Run | What was run | Verdict |
 |---|---|---|
-| 2dcc7f7 | Clean-clone `taskset -c 0,1 bash .ci/run` on 2026-12-25 on commit 2dcc7f7: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow; a second clean-clone run on 6 cores at the same time gave the same figures. Later commits changed only documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges open) |
+| 2dcc7f7 | Clean-clone `taskset -c 0,1 bash .ci/run` on 2026-12-25 on commit 2dcc7f7: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow; a second clean-clone run on 6 cores at the same time, and an 8-core run on commit c401b4f (2dcc7f7 with a test file's last newline), gave the same figures. Later commits changed only documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges open) |
 | core sweep | `make core-sweep` at tt, once, on the design of 78f84fc | no verdict; recorded in the design note "Lock widths against the core" |
 
 The corners are tt (27 C, VDDQ 1.2 V, VRAIL 1.2 V), ss_cold (-20 C, VDDQ
