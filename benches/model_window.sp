@@ -27,6 +27,8 @@ XLSP P PB PR VRAIL 0 level_shifter
 XLSR RUNQ RUNQB RUNR VRAIL 0 level_shifter
 XDRV SR PR EN ENB VRAIL 0 gate_driver
 XRING EN ENB RUNR TAP VRAIL 0 gated_ring
-XCNT TAP Q3 Q2 Q1 Q0 VRAIL 0 tspc_counter
+* TAP loaded like the counter's input, as in the block runs; the counter
+* itself moved no window and took a third of the run's time
+XTAP TAPB TAP VRAIL 0 sg13g2_inv_2
 
 .save v(EN)

@@ -78,6 +78,12 @@ def timeline(plan):
 # it lasts 1.2 periods, and 1 ns at least
 CLEAR_HOLD = 0.9e-9
 
+# A readout's phase comes from its edges up to 1.2 periods after it opens, and
+# nothing after it is read: RUN falls 0.6 ns before the next clearing window,
+# which needs no more than that
+READOUT = 1.4
+READOUT_HOLD = 0.7e-9
+
 # The driver lengthens a window set at the sources by about this much
 CLEAR_OFFSET = 30e-12
 WINDOW_PERIOD = 2e-9
@@ -148,7 +154,7 @@ def block_run(folder, name, rail, free, count, width, windows, hold=HOLD, stride
         plan += [("test", width - offset, HOLD if windows == 1 else hold)]
         if windows == 2:
             plan.append(("test", width - offset, HOLD))
-        plan.append(("readout", 1.6 * period, 1.0e-9))
+        plan.append(("readout", READOUT * period, READOUT_HOLD))
     waves = phase_run(folder, name, rail, plan)
     result = phase.block_errors(waves, rail, [role for role, _, _ in plan])
     if abs(result["period"] / period - 1) > 0.005:
@@ -164,15 +170,15 @@ def window_run(folder, code):
     run_folder.mkdir(exist_ok=True)
     control = [".control", "set num_threads=1"]
     for rail in RAILS:
-        control += [f"alterparam wrail = {rail}", "reset", "tran 10p 9n",
+        # the second window, as the trim search takes it; it closes by 6.4 ns at ss_cold, 0.90 V
+        control += [f"alterparam wrail = {rail}", "reset", "tran 10p 7n",
                     f"meas tran wtwo trig v(EN) val={rail / 2} rise=2 targ v(EN) val={rail / 2} fall=2",
-                    f"meas tran wthree trig v(EN) val={rail / 2} rise=3 targ v(EN) val={rail / 2} fall=3",
-                    f'echo "window {rail} $&wtwo $&wthree"']
+                    f'echo "window {rail} $&wtwo"']
     control.append(".endc")
     log = simulate(deck("model_window.sp", run_folder, "\n".join([f".param trim={code}", *control])))
     widths = {}
-    for rail, second, third in re.findall(r"(?m)^window (\S+) (\S+) (\S+)\s*$", log):
-        widths[float(rail)] = 0.5 * (float(second) + float(third))
+    for rail, second in re.findall(r"(?m)^window (\S+) (\S+)\s*$", log):
+        widths[float(rail)] = float(second)
     if sorted(widths) != RAILS:
         raise phase.PhaseError(f"window run gave {len(widths)} of {len(RAILS)} rail points")
     return [widths[rail] for rail in RAILS]
