@@ -141,6 +141,13 @@ model/core_sweep.py FOLDER --again` compares stored runs once more):
 
     make core-sweep
 
+Measure each gate-driver stage's delay, edge, slope against the rail and
+charge a window at ss_cold, 0.90 V and tt, 1.2 V (outside CI, about 2
+CPU-minutes; the design note "Window edges at ss_cold, attempt 4: a new driver
+topology" gives the table):
+
+    make driver-stages
+
 Redraw the datasheet's plots from a whole droop_probe run:
 
     make plots
