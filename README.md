@@ -228,6 +228,7 @@ last column is an estimate; the whole clean-clone `.ci/run` below is measured.
 | rail_step | 3 | 2.5 | 7 | loaded, dcbd05c |
 | window (reltol 1e-4; three corners, and three for its planted fault) | 12 | 0.5 | 7 | loaded, dcbd05c |
 | power (reltol 1e-4) | 1 | 2.9 | 3 | loaded, 9e7b5dd |
+| window_slope (a still run and four ramps, reltol 1e-4) | 3 | 0.9 | 3 | three at once on three otherwise idle cores |
 
 The flow, the sequencer's Icarus bench, the unit tests and gated_ring.toml
 (DRC, LVS and the core bench) were not timed alone; they are in the whole
@@ -353,6 +354,20 @@ record, as the locked limits name them: the design notes "Window edges at
 ss_cold, attempt 1: larger last stages", "Window edges at ss_cold, attempt 2:
 wider tapers" and "Window edges at ss_cold, attempt 3: window gates twice as
 wide".
+
+The window answers a moving rail. The window_slope bench ramps the rail at
+0.25 mV/ps through the third window, falling and rising, over both edges'
+transits from S to EN, and prints the magnitude of the window's change per
+unit of rail slope, (change falling - change rising) / (2 W s). Its own rows
+ask for half of the slope that the first ramp runs gave: 0.25, 0.36 and 0.17
+ps/mV at tt, ss_cold and ff_hot. The bench gives 0.545, 0.812 and 0.358 ps/mV
+(`signoff sim signoff/droop_probe.toml window_slope` on the commit that adds
+the bench, schematic blocks with the extracted ring), so the three rows are pending.
+At 0.5 mV/ps a rising rail shrinks the window from 188.1 to 145.1 ps at tt
+and from 225.6 to 155.1 ps at ss_cold. The fourth window_edges attempt, a
+new driver topology, is to meet both rows; it has measured every stage so
+far (design note "Window edges at ss_cold, attempt 4: a new driver
+topology").
 
 Measured but not rows of the specification:
 
