@@ -6,10 +6,12 @@ requirements and the plan. Each finding below is a failing case that they worked
 through by hand. The table gives the fix that went into the design and the test
 or run that covers it now. A later read of the plan added three cases, and a
 second round, on the first cut and the revised window, added seven more. A
-third round, on ring-phase capture and the CPU budget, added the last five.
+third round, on ring-phase capture and the CPU budget, added five, and a
+fourth, on a rail that moves while a window forms, the last five.
 "Pending" means the covering test is not built yet and the item stands in
 ``signoff/pending``. "Not yet built" marks a case whose part (ring-phase
-capture) is still to come, so nothing covers it yet.
+capture, the moving-rail readout and its recorded run) is still to come, so
+nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +236,47 @@ capture) is still to come, so nothing covers it yet.
        their rows, and new parts are costed before they are built.
      - The README's CPU table in CPU-minutes; the whole clean-clone
        ``.ci/run`` under ``/usr/bin/time -v`` on two cores.
+   * - The recorded run's first rail, a 250 MHz sine, turns by half a cycle
+       between windows 2 ns apart, so the windows at one code see +a and -a in
+       turn and both readings return the mean rail at every code.
+     - high
+     - The recorded rail repeats every 2 ns: 1.08 V plus 60 mV at 500 MHz and
+       20 mV at 1.5 GHz.
+     - Not yet built (``make waveform`` and the readout's unit test with a
+       waveform made by the model).
+   * - A 16-node exact solve of a code sweep is ill-conditioned: codes 125 ps
+       apart under a 200 ps window multiply the count's quantisation by about
+       2.6, and by 5 to 7 with the slope term.
+     - high
+     - The rail is fitted as a few harmonics of the window clock by least
+       squares, the readout prints its noise gain, and both readings are
+       judged against the rail averaged over each code's still window.
+     - Not yet built (``model/readout.py`` and its unit tests, and the
+       ``make waveform`` record).
+   * - Halving the window's change by cutting the rail-powered latency alone
+       conflicts with the edge and power targets: a three-stage taper saved
+       110 ps but gave 51 to 65 ps edges.
+     - high
+     - Measure each stage's share of dL/dV first; steady the latency with
+       stages whose delay rises with the rail where cutting it costs edges or
+       power; where both targets forbid half, the attempt note says why.
+     - Pending. The window_slope rows (window_slope.slope_ps_per_mv at each
+       corner) stand in ``signoff/pending``, and ``make driver-stages`` gives
+       the stage table in the design note "Window edges at ss_cold, attempt 4:
+       a new driver topology"; the driver is not changed yet.
+   * - The first scratch ramp began 350 ps before the window's centre, but at
+       ss_cold the opening edge leaves the shifter about 490 ps before it, so
+       part of its transit saw a still rail.
+     - medium
+     - The ramp starts W + L before the centre, L the latency from S to EN,
+       with the span centred in the rail's range, at the window bench's trim
+       code, and dL/dV is given in ps/mV.
+     - window_slope at every corner: it prints the share of the opening
+       transit that each ramp covers (all of it at every corner) and fails
+       where a ramp loses its window.
+   * - The sequencer steps the code by one with POL as bit 5, so a 16-code
+       scan covers about 770 ps of one POL half at tt, not the period.
+     - low
+     - The recorded run drives 16 codes spread over both POL halves, one
+       burst each, and records each code's measured phase.
+     - Not yet built (``make waveform``).

@@ -125,8 +125,49 @@ slope response halves only if the taper loses a stage as well, and the edge
 at the gates still needs a sharper input to the last stage, which a
 predriver for each of its two devices could give at the same power.
 
+Candidates tried
+----------------
+
+Two candidates were run on the window bench at every corner and rail end,
+each in a scratch copy of the cells that is not kept in the repository.
+
+**The window formed in the quiet domain.** A NAND of S and PB in the
+one-shot's domain, with an inverter and a matching transmission gate, gave
+the window and its complement; S and PB carried the window and SB and P its
+complement into the two shifters, and the driver kept only its two tapers.
+ENB formed no window at four of the six points. At tt, 1.32 V the window was
+258.6 ps with EN and ENB 67.6 ps apart, and at ff_hot, 1.32 V 198.4 ps and
+53.4 ps. The shifter is built for rising edges: at tt, 0.90 V its output rose
+74 ps after its input and fell 131 ps after it, and the stop shifter's
+output, which now had to fall for the window, stayed above 0.28 V. In the
+present driver both window edges come from rising shifter outputs (S and P),
+which is why the window gates sit on the rail.
+
+**Separate predrivers for the last stage.** The taper's third stage was
+split in two, one half for each device of the last stage:
+
+==============================================  =========  ===========
+Predrivers for the PMOS and the NMOS (P/N, um)  Edge (ps)  Window (ps)
+==============================================  =========  ===========
+24/16 and 16/8                                  35.7       249.3
+16/32 and 24/4 (PMOS gate pulled down hardest)  50.6       236.8
+32/16 and 8/16 (non-overlapping)                38.5       287.8
+Present driver (one 48/24 stage)                33.8       241.6
+==============================================  =========  ===========
+
+These are the slowest edges and the windows at ss_cold, 0.90 V. The
+non-overlapping pair also put EN and ENB 44.0 ps apart there. Each device's
+gate then has a stage of its own, but each predriver carries the same load
+per width as before, and holding one device off while the other turns on
+delays the edge it makes.
+
 Status
 ------
 
-Measurements only. No topology has been drawn or simulated in the driver
-yet, and every row stands as it did on commit e303c6f.
+Neither candidate is kept, and the driver is unchanged: window_edges stays
+unmet at ss_cold, VRAIL 0.90 V, with 33.8 ps as its best figure, and every
+row stands as it did on commit e303c6f. The window_slope rows are pending
+with 0.545, 0.812 and 0.358 ps/mV. A quiet-domain window needs a shifter
+whose falling output is as fast as its rising one; without it, the rail
+stages between the shifter and the gates can only be made fewer where the
+window gates stay.

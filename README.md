@@ -142,7 +142,7 @@ model/core_sweep.py FOLDER --again` compares stored runs once more):
     make core-sweep
 
 Measure each gate-driver stage's delay, edge, slope against the rail and
-charge a window at ss_cold, 0.90 V and tt, 1.2 V (outside CI, about 2
+charge a window at ss_cold, 0.90 V and tt, 1.2 V (outside CI, about 2.5
 CPU-minutes; the design note "Window edges at ss_cold, attempt 4: a new driver
 topology" gives the table):
 
@@ -365,9 +365,10 @@ ps/mV at tt, ss_cold and ff_hot. The bench gives 0.545, 0.812 and 0.358 ps/mV
 the bench, schematic blocks with the extracted ring), so the three rows are pending.
 At 0.5 mV/ps a rising rail shrinks the window from 188.1 to 145.1 ps at tt
 and from 225.6 to 155.1 ps at ss_cold. The fourth window_edges attempt, a
-new driver topology, is to meet both rows; it has measured every stage so
-far (design note "Window edges at ss_cold, attempt 4: a new driver
-topology").
+new driver topology, is to meet both rows. So far it has measured every
+stage and tried two candidates, a window formed in the quiet domain and
+separate predrivers for the last stage, and kept neither (design note
+"Window edges at ss_cold, attempt 4: a new driver topology").
 
 Measured but not rows of the specification:
 
