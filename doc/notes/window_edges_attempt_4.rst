@@ -143,6 +143,12 @@ output, which now had to fall for the window, stayed above 0.28 V. In the
 present driver both window edges come from rising shifter outputs (S and P),
 which is why the window gates sit on the rail.
 
+With the shifter's NMOS from INB on its output at 3 um (0.6 um in the cell),
+so that the output falls from the quiet input as the PMOS from INB lets it
+rise, the balance turned with the rail instead: the window was 128.0 ps with
+EN and ENB 63.7 ps apart at tt, 0.90 V and 206.5 ps with 27.4 ps at tt,
+1.32 V, and ss_cold gave no window at 0.90 V and no ENB window at 1.32 V.
+
 **Separate predrivers for the last stage.** The taper's third stage was
 split in two, one half for each device of the last stage:
 
@@ -161,6 +167,16 @@ gate then has a stage of its own, but each predriver carries the same load
 per width as before, and holding one device off while the other turns on
 delays the edge it makes.
 
+Steadying the latency
+---------------------
+
+A stage whose current is set from the quiet domain and whose swing is the
+rail has a delay of about C V / I, which rises with the rail by its delay
+over the rail. Cancelling the path's -2.8 ps/mV at ss_cold, 0.90 V that way
+would take about 2.5 ns of such delay, and cancelling -0.38 ps/mV at tt,
+1.2 V about 460 ps. Stages like these can trim the slope, but they cannot
+halve it without adding more latency than the path has.
+
 Status
 ------
 
@@ -168,6 +184,8 @@ Neither candidate is kept, and the driver is unchanged: window_edges stays
 unmet at ss_cold, VRAIL 0.90 V, with 33.8 ps as its best figure, and every
 row stands as it did on commit e303c6f. The window_slope rows are pending
 with 0.545, 0.812 and 0.358 ps/mV. A quiet-domain window needs a shifter
-whose falling output is as fast as its rising one; without it, the rail
-stages between the shifter and the gates can only be made fewer where the
-window gates stay.
+whose falling output keeps pace with its rising one at every corner and
+rail, and the one variant tried turned with the rail. Until one does, the
+rail stages between the shifter and the gates can only be made fewer where
+the window gates stay, and the readout of a code sweep, which the model
+corrects with each edge's transit, carries the slope that is left.
