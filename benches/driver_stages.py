@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from phase import crossings, read_waves  # noqa: E402
+from phase import PhaseError, crossings, read_waves  # noqa: E402
 
 # Rail step either side of the point for each stage's delay slope
 STEP = 0.01
@@ -286,6 +286,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (StageError, OSError) as error:
+    except (StageError, PhaseError, OSError) as error:
         print(f"driver_stages: {error}", file=sys.stderr)
         sys.exit(1)
