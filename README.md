@@ -22,13 +22,12 @@ CLK --> delay_line --CLKD--> one_shot --S/SB--> level_shifter (start) --SR--+
 
 ## Results
 
-The figures below come from a clean-clone run of `taskset -c 0,1 bash
-.ci/run` on 2026-12-25 on commit 2dcc7f7 (`signoff run
+The figures below come from a clean-clone run of `taskset -c 2-7 bash
+.ci/run` (6 cores) on 2026-12-25 on commit d10aefd (`signoff run
 signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`), which
 ended SIGNOFF PASS for gated_ring and SIGNOFF OPEN for droop_probe, with
-window_edges the one open row; a second clean-clone run on 6 cores at the
-same time, and an 8-core run on commit c401b4f (2dcc7f7 with a test file's
-last newline), gave the same figures. Later commits changed only documents. The gated ring core is the
+window_edges and the three window_slope rows open. Later commits changed only
+a script's error message and documents. The gated ring core is the
 extracted layout (capacitance only) in every bench; every other block is its
 schematic, with junction areas and estimated wire loads. The model rows come
 from the error model, built at each corner from block runs of that extracted
@@ -49,9 +48,9 @@ benches, which measure an earlier window, pick 1.
 | window_width (window.width_ps) | 150 to 250 ps | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | met |
 | window_edges (window.edge_ps) | at most 30 ps | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | open at ss_cold, 0.90 V |
 | power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 295.4 (VDDQ 57.1, VRAIL 238.3) | | | met |
-| model_voltage_error (model.verr_rms_mv), model, 4096 windows | at most 4 mV rms | 2.84 | 2.70 | 2.74 | met |
+| model_voltage_error (model.verr_rms_mv), model, 4096 windows | at most 4 mV rms | 2.83 | 2.55 | 2.75 | met |
 | model_agreement (steps.model_diff_counts), tt | at most 2 counts | 1 (model 7, 9, 11, 12, 14, 16, 18, 20) | | | met |
-| insensitive_range (model.insens_max_mv), model, stretch | at most 5 mV | 24.5 | 21.0 | 25.5 | printed only (missed) |
+| insensitive_range (model.insens_max_mv), model, stretch | at most 5 mV | 24.5 | 20.5 | 25.5 | printed only (missed) |
 | hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | 0 | 0 | 0 | printed only (met) |
 | function_typical (chain.count_error), tt | at most 2 toggles | 0 / 0 | | | met |
 | function_readout (chain.readout_error) | 0 counts | 0 / 0 | 0 / 0 | 0 / 0 | met |
@@ -66,6 +65,7 @@ benches, which measure an earlier window, pick 1.
 | reference_length (own row, match.reference_error_ps) | -3 to 3 ps | 0.29 / 0.71 | 0.15 / 0.02 | -0.03 / 0.71 | met |
 | rail_step_match (own row, rail_step.count_error) | at most 2 toggles | 2 | 0 | 2 | met |
 | second_burst_match (own row, second_burst.count_error), tt, from three held edges | at most 2 toggles | 0 / 0 | | | met |
+| window_slope (own rows, window_slope.slope_ps_per_mv), 0.25 mV/ps ramps | at most 0.25, 0.36 and 0.17 ps/mV | 0.545 | 0.812 | 0.358 | open at every corner |
 | delay_step (own row, delay_line.step_min_ps) | at least 1 ps | 42.4 | 59.2 | 23.9 | met |
 | delay_range (own row, delay_line.range_ps) | at least 1000 ps | 1485 | 2547 | 1025 | met |
 
@@ -153,8 +153,8 @@ Redraw the datasheet's plots from a whole droop_probe run:
     make plots
 
 Run the tests (the unit tests of the counting code, the model and the plots,
-the sequencer's Icarus bench and both sign-off configurations, about 107 minutes
-on 2 cores):
+the sequencer's Icarus bench and both sign-off configurations, 107 to 124
+minutes on 2 cores and 45 on 6):
 
     make test
 
@@ -218,7 +218,7 @@ last column is an estimate; the whole clean-clone `.ci/run` below is measured.
 | Bench | Runs in CI | CPU-minutes a run (tt) | CPU-minutes in all | Measured |
 |---|---|---|---|---|
 | match (6 corner points and 30 mismatch samples) | 36 | 1.8 | 64 | idle cores, 2dcc7f7 |
-| model (three corners and three for its planted fault; six threads) | 6 | 7.8 | 47 | idle cores, 2dcc7f7 |
+| model (three corners and three for its planted fault; six threads) | 6 | 10.5 | 63 | three idle cores, d9023f6, on a slower day (below) |
 | chain | 6 | 5.0 | 30 | loaded, 9e7b5dd |
 | steps (eight rail steps; the block runs are the model bench's) | 1 | 11.7 | 12 | idle cores, 2dcc7f7 |
 | startup (both supply orders) | 3 | 4.3 | 13 | loaded, 9e7b5dd |
@@ -234,27 +234,51 @@ The flow, the sequencer's Icarus bench, the unit tests and gated_ring.toml
 (DRC, LVS and the core bench) were not timed alone; they are in the whole
 figures below.
 
-Whole clean-clone `.ci/run` on commit 2dcc7f7, each with an empty HOME under
-`/usr/bin/time -v`, the two at the same time on one 8-core machine:
+The machine's speed moves from day to day. The model bench of commit e303c6f
+took 466 s at tt on idle cores on the day 2dcc7f7 was measured, and 661 s
+alone and 665 s side by side a day later, when the model row above was
+measured (design note "Model bench numerics", section "Still over budget").
+Figures of different days compare only roughly; a change is judged by a
+side-by-side run.
 
-| Run | CPU-minutes (user + system) | Wall | Result |
-|---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` (2 cores) | 210 (12571 s + 58 s) | 107 minutes | passed |
-| `taskset -c 2-7 bash .ci/run` (6 cores) | 234 (13973 s + 67 s) | 43 minutes | passed |
-| `bash .ci/run` (8 cores, alone, on commit c401b4f) | 238 (14217 s + 64 s) | 35 minutes | passed, the same figures |
+Whole clean-clone `.ci/run`, each with an empty HOME under `/usr/bin/time -v`:
 
-Commit c401b4f adds only the last newline of a test file to 2dcc7f7. The 2-core run fits CI's 120
-minutes, but not the 170 CPU-minutes and 105 minutes that the CPU budget sets
-for a 2-core machine, which leave room for the blocks still to be drawn. The
-same work took more CPU time on six busy cores than on two, as the match
-bench did on loaded cores above. Before these
-commits the 2-core run took 260 CPU-minutes and 133 minutes (commit 9e7b5dd),
-and the last 8-core run 377 CPU-minutes (user) and 56 minutes (commit
-78f84fc).
+| Run | Commit | CPU-minutes (user + system) | Wall | Result |
+|---|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run` (2 cores), with the 6-core run below beside it for its first 45 minutes | d9023f6 | 245 (14620 s + 67 s) | 124 minutes | passed |
+| `taskset -c 2-7 bash .ci/run` (6 cores) | d10aefd | 249 (14870 s + 71 s) | 45 minutes | passed |
+| `taskset -c 0,1 bash .ci/run` (2 cores), with a 6-core run beside it | 2dcc7f7 | 210 (12571 s + 58 s) | 107 minutes | passed |
+| `taskset -c 2-7 bash .ci/run` (6 cores) | 2dcc7f7 | 234 (13973 s + 67 s) | 43 minutes | passed |
+| `bash .ci/run` (8 cores, alone) | c401b4f | 238 (14217 s + 64 s) | 35 minutes | passed |
 
-Changes of this round, with figures at tt before (commit a0eff54) and after
-(commit 2dcc7f7), each pair run side by side or one after the other on the idle
-cores named above:
+Commit d9023f6 changes only the model bench from 2dcc7f7's benches, and it
+gave the same figures as the 6-core run of d10aefd, which adds the
+window_slope bench. Its 2-core run took 245 CPU-minutes and 124 minutes,
+against 210 and 107 on 2dcc7f7, although the model bench it changed takes 6%
+less CPU time side by side: the machine ran slower that day, and the 6-core
+run shared it for 45 minutes. That run missed CI's 120 minutes, and none of
+these runs meets the 170 CPU-minutes and 105 minutes that the CPU budget sets
+for a 2-core machine, which leave room for the blocks still to be drawn.
+Before these commits the 2-core run took 260 CPU-minutes and 133 minutes
+(commit 9e7b5dd), and an 8-core run 377 CPU-minutes (user) and 56 minutes
+(commit 78f84fc).
+
+Changes of the latest round, at tt, side by side on three otherwise idle
+cores each (`taskset -c 2-4` and `5-7`):
+
+| Bench at tt | Change | CPU before (e303c6f) | CPU after (d9023f6) | Figures before | Figures after |
+|---|---|---|---|---|---|
+| model | readouts of 1.4 periods with 0.7 ns after them (1.6 and 1 ns); the window run ends after the second window, with TAP loaded by an inverter | 665 s | 628 s | model_voltage_error 2.839 mV, window error 39.87 ps, hold drift 0.175 /us | model_voltage_error 2.834 mV, window error 40.08 ps, hold drift 0.145 /us |
+
+The close tables moved by 0.00013 to 0.00031 period rms, a twentieth of
+their own rms. A cut that made each readout the next block's stretch saved
+about 45% of the block runs' simulated time but moved model_voltage_error to
+1.70 mV and the tables by up to 0.0064 period rms, so it was dropped; the
+design note "Model bench numerics" gives both.
+
+Changes of the round before, with figures at tt before (commit a0eff54) and
+after (commit 2dcc7f7), each pair run side by side or one after the other on
+idle cores:
 
 | Bench at tt | Change | CPU before | CPU after | Figures before | Figures after |
 |---|---|---|---|---|---|
@@ -390,8 +414,9 @@ Measured but not rows of the specification:
   0.514 V.
 - The sequencer's power estimate, 1444 uW at 100 MHz, is far over the
   architecture's 40 uW budget, because neither clock is gated.
-- The whole clean-clone CI takes 210 CPU-minutes and 107 minutes on 2
-  cores, against the 170 CPU-minutes and 105 minutes that a 2-core machine
-  needs. The model bench takes 7.8 CPU-minutes at tt against 6, and the long
+- The whole clean-clone CI took 210 to 245 CPU-minutes and 107 to 124
+  minutes on 2 cores, as the machine's speed went, against the 170
+  CPU-minutes and 105 minutes that a 2-core machine needs. The model bench
+  takes 10.5 CPU-minutes at tt against 6 (7.8 on a faster day), and the long
   decks keep their 10 ps largest step, since larger ones moved the windows and
   the counts (section "Benches and CPU time").

@@ -136,7 +136,7 @@ from the kit's stock OpenROAD flow on the sequencer.
 
 | Run | What was run | Verdict |
 |---|---|---|
-| 2dcc7f7 | Clean-clone `taskset -c 0,1 bash .ci/run` on 2026-12-25 on commit 2dcc7f7: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow; a second clean-clone run on 6 cores at the same time, and an 8-core run on commit c401b4f (2dcc7f7 with a test file's last newline), gave the same figures. Later commits changed only documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges open) |
+| d10aefd | Clean-clone `taskset -c 2-7 bash .ci/run` (6 cores) on 2026-12-25 on commit d10aefd: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow. Later commits changed only a script's error message and documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges and window_slope open) |
 | core sweep | `make core-sweep` at tt, once, on the design of 78f84fc | no verdict; recorded in the design note "Lock widths against the core" |
 
 The corners are tt (27 C, VDDQ 1.2 V, VRAIL 1.2 V), ss_cold (-20 C, VDDQ
@@ -147,33 +147,34 @@ specification does not set the row.
 
 | Row (figure) | Limit | Source | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|---|
-| gated_count_match (match.count_error), 64 windows at 500 MHz | at most 2 toggles | schematic | 1 / 0 | 1 / 0 | 0 / 0 | 2dcc7f7 | met |
-| count_match_mismatch (match.within_2), 0.90 V, 30 samples | at least 0.96 | schematic | not run | 1.00 (30 of 30) | not run | 2dcc7f7 | met |
-| count_monotonic (steps.min_rise_counts) | at least 1 count | schematic | 1 | not run | not run | 2dcc7f7 | met |
-| window_width (window.width_ps) | 150 to 250 ps | schematic | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | 2dcc7f7 | met |
-| window_edges (window.edge_ps) | at most 30 ps | schematic | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | 2dcc7f7 | not met at ss_cold, 0.90 V |
-| power (power.total_uw), 1.2 V, 100 MHz | at most 300 uW | schematic | 295.4 | not run | not run | 2dcc7f7 | met |
-| model_voltage_error (model.verr_rms_mv), 4096 windows | at most 4 mV rms | model | 2.84 | 2.70 | 2.74 | 2dcc7f7 | met |
-| model_agreement (steps.model_diff_counts) | at most 2 counts | model against schematic | 1 | not run | not run | 2dcc7f7 | met |
-| insensitive_range (model.insens_max_mv), stretch | at most 5 mV | model | 24.5 | 21.0 | 25.5 | 2dcc7f7 | printed only, missed |
-| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | schematic | 0 | 0 | 0 | 2dcc7f7 | printed only |
-| function_typical (chain.count_error) | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | 2dcc7f7 | met |
-| function_readout (chain.readout_error) | 0 counts | schematic with RTL | 0 / 0 | 0 / 0 | 0 / 0 | 2dcc7f7 | met |
-| startup (startup.count_error), both supply orders | at most 2 toggles | schematic with RTL | 0, 0 | 1, 0 | 0, 0 | 2dcc7f7 | met |
-| sequencer_bench (seq_bench.failures) | 0 | RTL in Icarus | 0 | not run | not run | 2dcc7f7 | met |
-| sequencer_reset (seq_bench.reset_unknown_bits) | 0 | RTL in Icarus | 0 | not run | not run | 2dcc7f7 | met |
-| flow_clock (flow.clock_period_ns) | at most 2.0 ns | flow, slow and fast Liberty | 2.000 | not run | not run | 2dcc7f7 | met |
-| flow_setup_slack (flow.setup_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.000 | not run | not run | 2dcc7f7 | met |
-| flow_hold_slack (flow.hold_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.011 | not run | not run | 2dcc7f7 | met |
-| flow_route_violations (flow.route_violations) | 0 | flow | 0 | not run | not run | 2dcc7f7 | met |
-| core_count_match (core.count_error), ring core alone | at most 2 toggles | extracted layout | 1 / 0 | 1 / 1 | 0 / 1 | 2dcc7f7 | met |
-| reference_length (match.reference_error_ps) | -3 to 3 ps | schematic | 0.29 / 0.71 | 0.15 / 0.02 | -0.03 / 0.71 | 2dcc7f7 | met |
-| rail_step_match (rail_step.count_error) | at most 2 toggles | schematic | 2 | 0 | 2 | 2dcc7f7 | met |
-| second_burst_match (second_burst.count_error), from three held edges | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | 2dcc7f7 | met |
-| delay_step (delay_line.step_min_ps) | at least 1 ps | schematic | 42.4 | 59.2 | 23.9 | 2dcc7f7 | met |
-| delay_range (delay_line.range_ps) | at least 1000 ps | schematic | 1485 | 2547 | 1025 | 2dcc7f7 | met |
-| Trim code chosen by the window bench at VRAIL 1.11 V | | schematic | 0 | 0 | 2 | 2dcc7f7 | printed only |
-| CLKD to CNT delay, earliest first change to latest last change (chain bench) | | schematic with RTL | 0.16 to 1.46 ns | 0.45 to 1.93 ns | 0.03 to 1.76 ns | 2dcc7f7 | printed only |
+| gated_count_match (match.count_error), 64 windows at 500 MHz | at most 2 toggles | schematic | 1 / 0 | 1 / 0 | 0 / 0 | d10aefd | met |
+| count_match_mismatch (match.within_2), 0.90 V, 30 samples | at least 0.96 | schematic | not run | 1.00 (30 of 30) | not run | d10aefd | met |
+| count_monotonic (steps.min_rise_counts) | at least 1 count | schematic | 1 | not run | not run | d10aefd | met |
+| window_width (window.width_ps) | 150 to 250 ps | schematic | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | d10aefd | met |
+| window_edges (window.edge_ps) | at most 30 ps | schematic | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | d10aefd | not met at ss_cold, 0.90 V |
+| power (power.total_uw), 1.2 V, 100 MHz | at most 300 uW | schematic | 295.4 | not run | not run | d10aefd | met |
+| model_voltage_error (model.verr_rms_mv), 4096 windows | at most 4 mV rms | model | 2.83 | 2.55 | 2.75 | d10aefd | met |
+| model_agreement (steps.model_diff_counts) | at most 2 counts | model against schematic | 1 | not run | not run | d10aefd | met |
+| insensitive_range (model.insens_max_mv), stretch | at most 5 mV | model | 24.5 | 20.5 | 25.5 | d10aefd | printed only, missed |
+| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | schematic | 0 | 0 | 0 | d10aefd | printed only |
+| function_typical (chain.count_error) | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | d10aefd | met |
+| function_readout (chain.readout_error) | 0 counts | schematic with RTL | 0 / 0 | 0 / 0 | 0 / 0 | d10aefd | met |
+| startup (startup.count_error), both supply orders | at most 2 toggles | schematic with RTL | 0, 0 | 1, 0 | 0, 0 | d10aefd | met |
+| sequencer_bench (seq_bench.failures) | 0 | RTL in Icarus | 0 | not run | not run | d10aefd | met |
+| sequencer_reset (seq_bench.reset_unknown_bits) | 0 | RTL in Icarus | 0 | not run | not run | d10aefd | met |
+| flow_clock (flow.clock_period_ns) | at most 2.0 ns | flow, slow and fast Liberty | 2.000 | not run | not run | d10aefd | met |
+| flow_setup_slack (flow.setup_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.000 | not run | not run | d10aefd | met |
+| flow_hold_slack (flow.hold_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.011 | not run | not run | d10aefd | met |
+| flow_route_violations (flow.route_violations) | 0 | flow | 0 | not run | not run | d10aefd | met |
+| core_count_match (core.count_error), ring core alone | at most 2 toggles | extracted layout | 1 / 0 | 1 / 1 | 0 / 1 | d10aefd | met |
+| reference_length (match.reference_error_ps) | -3 to 3 ps | schematic | 0.29 / 0.71 | 0.15 / 0.02 | -0.03 / 0.71 | d10aefd | met |
+| rail_step_match (rail_step.count_error) | at most 2 toggles | schematic | 2 | 0 | 2 | d10aefd | met |
+| second_burst_match (second_burst.count_error), from three held edges | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | d10aefd | met |
+| window_slope (window_slope.slope_ps_per_mv), own rows, 0.25 mV/ps ramps | at most 0.25, 0.36 and 0.17 ps/mV | schematic | 0.545 | 0.812 | 0.358 | d10aefd | not met |
+| delay_step (delay_line.step_min_ps) | at least 1 ps | schematic | 42.4 | 59.2 | 23.9 | d10aefd | met |
+| delay_range (delay_line.range_ps) | at least 1000 ps | schematic | 1485 | 2547 | 1025 | d10aefd | met |
+| Trim code chosen by the window bench at VRAIL 1.11 V | | schematic | 0 | 0 | 2 | d10aefd | printed only |
+| CLKD to CNT delay, earliest first change to latest last change (chain bench) | | schematic with RTL | 0.16 to 1.46 ns | 0.45 to 1.93 ns | 0.03 to 1.76 ns | d10aefd | printed only |
 
 The transistor counts of count_monotonic and the model's counts at the eight
 rail steps are in the count plot below. The match bench at ss_cold, 0.90 V,
@@ -189,10 +190,10 @@ the typical corner, given beside the channel's figure and not part of the row.
 
 | Part | Power (uW) | Source | Run |
 |---|---|---|---|
-| Channel, VDDQ | 57.1 | schematic | 2dcc7f7 |
-| Channel, VRAIL | 238.3 | schematic | 2dcc7f7 |
-| Sequencer, VDDQ, both clocks at 100 MHz | 1444.4 (estimate) | flow's power report | 2dcc7f7 |
-| Channel and sequencer | 1739.8 (estimate) | sum | 2dcc7f7 |
+| Channel, VDDQ | 57.1 | schematic | d10aefd |
+| Channel, VRAIL | 238.3 | schematic | d10aefd |
+| Sequencer, VDDQ, both clocks at 100 MHz | 1444.4 (estimate) | flow's power report | d10aefd |
+| Channel and sequencer | 1739.8 (estimate) | sum | d10aefd |
 
 ## Area
 
@@ -204,8 +205,8 @@ diffusion), and twice that for wiring. The kit's wire loads take no area.
 
 | Part | Instances | Devices each | Area (um2) | Source | Run |
 |---|---|---|---|---|---|
-| gated_ring core, drawn 36.3 x 32.8 um | 1 | 40 | 1192 | extracted layout | 2dcc7f7 |
-| sequencer, standard cells without fill, in a core of 140.2 x 136.1 um | 1 | | 12434 | OpenROAD flow | 2dcc7f7 |
+| gated_ring core, drawn 36.3 x 32.8 um | 1 | 40 | 1192 | extracted layout | d10aefd |
+| sequencer, standard cells without fill, in a core of 140.2 x 136.1 um | 1 | | 12434 | OpenROAD flow | d10aefd |
 | delay_line | 1 | 189 | 147 | estimate from devices | |
 | one_shot | 1 | 33 | 153 | estimate from devices | |
 | level_shifter | 3 | 10 | 158 | estimate from devices | |
@@ -213,7 +214,7 @@ diffusion), and twice that for wiring. The kit's wire loads take no area.
 | tspc_counter | 1 | 72 | 76 | estimate from devices | |
 | schmitt_buf | 4 | 16 | 93 | estimate from devices | |
 | Undrawn blocks in all | | | 1419 | estimate from devices | |
-| Channel and sequencer, cells and estimates | | | 15045 | sum | 2dcc7f7 |
+| Channel and sequencer, cells and estimates | | | 15045 | sum | d10aefd |
 
 Treat the estimates as a lower bound. The same rule gives 116 um2 for the ring
 core, which was drawn for matching with a tie column, equal stage wires and a
@@ -228,13 +229,13 @@ sg13g2_dfrbp_1), whose Liberty areas are 0.80 to 1.29 times the estimate.
 
 The 64-window count at the eight rail steps at tt, on transistors and on the
 model, each from the cleared ring. Made by `doc/plots.py` from the steps bench
-of the run 2dcc7f7 (`spec/steps/tt/command.log`).
+of the run d10aefd (`spec/steps/tt/command.log`).
 
 ![Calibrated rail error of the model at each corner](model_error.png)
 
 The model's calibrated rail error over 4096 windows at each corner, with the
 insensitive ranges shaded and each corner's largest error marked. Made by
-`doc/plots.py` from the model bench of the run 2dcc7f7
+`doc/plots.py` from the model bench of the run d10aefd
 (`spec/model/<corner>/model_sweep.csv` and `model_ranges.json`).
 
 ![Window against the trim code at each corner](window_vs_trim.png)
@@ -242,7 +243,7 @@ insensitive ranges shaded and each corner's largest error marked. Made by
 The window at the ring's gates for each trim code at VRAIL 1.11 V, where the
 window bench chooses the code, with the chosen codes ringed and the
 specification's 150 to 250 ps shaded. A cross on the axis marks a code that
-gave no window. Made by `doc/plots.py` from the window bench of the run 2dcc7f7
+gave no window. Made by `doc/plots.py` from the window bench of the run d10aefd
 (`spec/window/<corner>_vrail_0.9/run.log`).
 
 ![Drawn ring core](gated_ring_layout.png)
@@ -312,8 +313,20 @@ power limit. One design note records each attempt: "Window edges at ss_cold,
 attempt 1: larger last stages", "Window edges at ss_cold, attempt 2: wider
 tapers" and "Window edges at ss_cold, attempt 3: window gates twice as wide".
 
+The window answers a moving rail, and the project's window_slope rows are
+not met. The window_slope bench ramps the rail at 0.25 mV/ps through a
+window, falling and rising, and takes the change of the window under each,
+ΔW; (ΔW falling - ΔW rising) / (2 W s) is 0.545, 0.812 and 0.358 ps/mV at
+tt, ss_cold and ff_hot, against 0.25, 0.36 and 0.17. A falling rail lengthens
+the window and a rising one shortens it, because each edge of EN is delayed
+by the rail it crosses on its way from the shifter to the ring's gates; at
+0.5 mV/ps a rising rail shortens the window from 188.1 to 145.1 ps at tt and
+from 225.6 to 155.1 ps at ss_cold. The design note "Window edges at ss_cold,
+attempt 4: a new driver topology" gives each driver stage's share of the
+slope and the candidates tried so far.
+
 The insensitive_range row, a stretch row that is printed and not judged, is
-missed at every corner: the model's widest flat range is 24.5, 21.0 and
+missed at every corner: the model's widest flat range is 24.5, 20.5 and
 25.5 mV at tt, ss_cold and ff_hot against 5 mV, at the lock where the window
 is one stage delay long (tt and ss_cold) or two (ff_hot). A rail inside such a
 range reads as its middle, which the calibrated error row includes.
