@@ -189,7 +189,7 @@ def charges(waves, stages, anchor):
     """Charge drawn from the rail by each stage over the measured window's clock period, and its crowbar part."""
     time = waves["time"]
     span = (time >= anchor - 0.25 * PERIOD) & (time <= anchor + 0.75 * PERIOD)
-    if time[span][-1] - time[span][0] < 0.99 * PERIOD:
+    if not np.any(span) or time[span][-1] - time[span][0] < 0.99 * PERIOD:
         raise StageError("the run ends before the measured period")
     result = {}
     for stage in stages:
@@ -209,7 +209,10 @@ def measure(folder, window_run, rail):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     head = header(window_run)
-    vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", head).group(1))
+    found = re.search(r"(?m)^\.param vdd=(\S+)", head)
+    if found is None:
+        raise StageError(f"{window_run}/run.sp sets no vdd")
+    vdd = float(found.group(1))
     code = trim_code(window_run)
     driver, stages = tapped_driver()
     tables = {}

@@ -109,8 +109,9 @@ def test_charges_known_totals_and_crowbar():
     assert charges["pair"][0] == pytest.approx(20e-15, rel=0.02)
     assert charges["pair"][1] == pytest.approx(0.0, abs=1e-18)
     assert charges["lsp"][0] == pytest.approx(10e-15, rel=0.02)
-    with pytest.raises(driver_stages.StageError):
-        driver_stages.charges(result, stages, 7.0e-9)
+    for late in (7.0e-9, 9.0e-9):
+        with pytest.raises(driver_stages.StageError):
+            driver_stages.charges(result, stages, late)
 
 
 def test_ring_load_known_capacitance_on_each_edge():
