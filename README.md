@@ -27,7 +27,7 @@ The figures below come from a clean-clone run of `taskset -c 2-7 bash
 signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`), which
 ended SIGNOFF PASS for gated_ring and SIGNOFF OPEN for droop_probe, with
 window_edges and the three window_slope rows open. Later commits changed only
-a script's error message and documents. The gated ring core is the
+the stage-table script, which CI does not run, its tests and documents. The gated ring core is the
 extracted layout (capacitance only) in every bench; every other block is its
 schematic, with junction areas and estimated wire loads. The model rows come
 from the error model, built at each corner from block runs of that extracted

@@ -136,7 +136,7 @@ from the kit's stock OpenROAD flow on the sequencer.
 
 | Run | What was run | Verdict |
 |---|---|---|
-| d10aefd | Clean-clone `taskset -c 2-7 bash .ci/run` (6 cores) on 2026-12-25 on commit d10aefd: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow. Later commits changed only a script's error message and documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges and window_slope open) |
+| d10aefd | Clean-clone `taskset -c 2-7 bash .ci/run` (6 cores) on 2026-12-25 on commit d10aefd: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow. Later commits changed only the stage-table script, which CI does not run, its tests and documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges and window_slope open) |
 | core sweep | `make core-sweep` at tt, once, on the design of 78f84fc | no verdict; recorded in the design note "Lock widths against the core" |
 
 The corners are tt (27 C, VDDQ 1.2 V, VRAIL 1.2 V), ss_cold (-20 C, VDDQ
