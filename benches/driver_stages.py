@@ -2,7 +2,6 @@
 # Gate driver stage table
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from phase import PhaseError, crossings, read_waves  # noqa: E402
+
+from counting import WaveError  # noqa: E402
+from decks import simulate  # noqa: E402
 
 # Rail step either side of the point for each stage's delay slope
 STEP = 0.01
@@ -140,11 +142,7 @@ def ring_load_deck(head, rail):
 def run(folder, name, text):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    print(f"running {path}", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small", done.stdout + done.stderr):
-        raise StageError(f"{path} failed")
+    simulate(path)
 
 
 def edge_times(time, value, low, high, rising, before):
@@ -289,6 +287,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (StageError, PhaseError, OSError) as error:
+    except (StageError, PhaseError, WaveError, OSError) as error:
         print(f"driver_stages: {error}", file=sys.stderr)
         sys.exit(1)
