@@ -41,6 +41,11 @@ GROUPS = {"XMwn1": "nand", "XMwn2": "nand", "XMwp1": "nand", "XMwp2": "nand",
           "XMxwap": "pair", "XMxwan": "pair", "XMxwbp": "pair", "XMxwbn": "pair"}
 
 
+# rules of the report's two tables
+RULE = "=========  ==========  =========  ================="
+CHARGE_RULE = "=========  ===========  ============  ============="
+
+
 class StageError(Exception):
     """A run or a wave that the table cannot use."""
 
@@ -102,7 +107,8 @@ def window_deck(head, driver, stages, code, rail):
     taps = " ".join(f"tp_{stage} tn_{stage}" for stage in stages)
     sources = [f"Vtp_{stage} vrail tp_{stage} 0\nVtn_{stage} tn_{stage} 0 0" for stage in stages]
     nodes = sorted({node for path in PATHS.values() for node, _ in path} | {"vrail"})
-    currents = [f"i(vtp_{stage}) i(vtn_{stage})" for stage in stages] + ["i(vr_lss) i(vr_lsp) i(vr_lsr)"]
+    currents = [f"i(vt{side}_{stage})" for stage in stages for side in "pn"] + [
+        f"i(vr_{shifter})" for shifter in ("lss", "lsp", "lsr")]
     return "\n".join([
         "driver stages: window path with a tap on each stage's supply",
         head, driver,
@@ -217,9 +223,7 @@ def measure(folder, window_run, rail):
     for label, level in (("low", rail - STEP), ("mid", rail), ("high", rail + STEP)):
         text, nodes, currents = window_deck(head, driver, stages, code, level)
         run(folder, f"stages_{label}", text)
-        columns = tuple(f"v({node})" for node in nodes) + tuple(
-            name for pair in currents for name in pair.split())
-        waves = read_waves(folder / "stages", columns)
+        waves = read_waves(folder / "stages", (*(f"v({node})" for node in nodes), *currents))
         tables[label] = (path_table(waves, level, vdd), waves)
     run(folder, "load", ring_load_deck(head, rail))
     load = read_waves(folder / "load", ("i(ven)", "i(venb)"))
@@ -242,31 +246,26 @@ def report(result):
     lines = [f"VRAIL {rail:.2f} V, trim code {result['code']}", ""]
     for path, rows in result["table"].items():
         low, high = result["low"][path], result["high"][path]
-        lines += [path, "", "=========  ==========  =========  ==============",
-                  "Node       Delay (ps)  Edge (ps)  dDelay/dV (ps/mV)",
-                  "=========  ==========  =========  =============="]
+        lines += [path, "", RULE, "Node       Delay (ps)  Edge (ps)  dDelay/dV (ps/mV)", RULE]
         for index, (node, moment, edge) in enumerate(rows):
             if index == 0:
-                lines.append(f"{node:<9}  {'':>10}  {edge * 1e12:9.1f}  {'':>14}")
+                lines.append(f"{node:<9}  {'':>10}  {edge * 1e12:9.1f}")
                 continue
             delay = moment - rows[index - 1][1]
             slope = ((high[index][1] - high[index - 1][1]) - (low[index][1] - low[index - 1][1])) / (2 * STEP * 1e3)
-            lines.append(f"{node:<9}  {delay * 1e12:10.1f}  {edge * 1e12:9.1f}  {slope * 1e12:14.3f}")
+            lines.append(f"{node:<9}  {delay * 1e12:10.1f}  {edge * 1e12:9.1f}  {slope * 1e12:17.3f}")
         total = rows[-1][1] - rows[0][1]
         slope = ((high[-1][1] - high[0][1]) - (low[-1][1] - low[0][1])) / (2 * STEP * 1e3)
-        lines += [f"{'total':<9}  {total * 1e12:10.1f}  {'':>9}  {slope * 1e12:14.3f}",
-                  "=========  ==========  =========  ==============", ""]
-    lines += ["=========  ===========  ===========  ============",
-              "Stage      Charge (fC)  Crowbar (fC)  uW at 100 MHz",
-              "=========  ===========  ===========  ============"]
+        lines += [f"{'total':<9}  {total * 1e12:10.1f}  {'':>9}  {slope * 1e12:17.3f}", RULE, ""]
+    lines += [CHARGE_RULE, "Stage      Charge (fC)  Crowbar (fC)  uW at 100 MHz", CHARGE_RULE]
     driver = 0.0
     for stage, (total, crowbar) in result["charges"].items():
         power = total * rail * 100e6
         if stage not in ("lss", "lsp", "lsr"):
             driver += power
-        crowbar_text = f"{crowbar * 1e15:11.1f}" if crowbar is not None else f"{'':>11}"
-        lines.append(f"{stage:<9}  {total * 1e15:11.1f}  {crowbar_text}  {power * 1e6:12.2f}")
-    lines += ["=========  ===========  ===========  ============", "",
+        crowbar_text = f"{crowbar * 1e15:12.1f}" if crowbar is not None else f"{'':>12}"
+        lines.append(f"{stage:<9}  {total * 1e15:11.1f}  {crowbar_text}  {power * 1e6:13.2f}")
+    lines += [CHARGE_RULE, "",
               f"driver total {driver * 1e6:.1f} uW at 100 MHz"]
     en, enb = ring_load(result["load"], rail)
     lines.append(f"ring load: EN {en * 1e15:.1f} fF, ENB {enb * 1e15:.1f} fF (charge over the rail on one edge)")
