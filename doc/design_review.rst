@@ -7,7 +7,8 @@ through by hand. The table gives the fix that went into the design and the test
 or run that covers it now. A later read of the plan added three cases, and a
 second round, on the first cut and the revised window, added seven more. A
 third round, on ring-phase capture and the CPU budget, added five, and a
-fourth, on a rail that moves while a window forms, the last five.
+fourth, on a rail that moves while a window forms, five more. The last row
+is a fault found later in the built channel.
 "Pending" means the covering test is not built yet and the item stands in
 ``signoff/pending``. "Not yet built" marks a case whose part (ring-phase
 capture, the moving-rail readout and its recorded run) is still to come, so
@@ -191,7 +192,8 @@ nothing covers it yet.
        every corner; the fault ``gated_ring_half_tg_pmos`` is caught by LVS.
    * - Two reader and latch chains on LEN, three latches' enables and three
        buffers switching every window add about 12 uW to a channel that takes
-       295.4 of 300 uW at tt, 1.2 V, 100 MHz, so the power row fails.
+       298.3 of 300 uW at tt, 1.2 V, 100 MHz and delay code 63, so the power
+       row fails.
      - high
      - PH readers with the TAP reader's input devices and 0.2/0.3 um
        enables, and three read latches opened by a static READ level, so they
@@ -280,3 +282,8 @@ nothing covers it yet.
      - The recorded run drives 16 codes spread over both POL halves, one
        burst each, and records each code's measured phase.
      - Not yet built (``make waveform``).
+   * - The power bench ran delay code 16 alone. The line's power rises with
+       the code, and codes 31 and 63 took 302.0 and 302.3 uW at tt.
+     - high
+     - Smaller delay steps and gates: 298.3 uW at code 63.
+     - power, at codes 16, 31 and 63.

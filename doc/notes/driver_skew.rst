@@ -87,8 +87,9 @@ PMOS and NMOS in each taper), which meets 30 ps everywhere except at ss_cold,
 last stages, wider tapers and window gates twice as wide ("Window edges at
 ss_cold, attempt 1", "attempt 2" and "attempt 3").
 
-The power bench gives 295.4 uW for the channel at tt, 1.2 V and 100 MHz
-(57.1 uW from VDDQ and 238.3 uW from VRAIL), against the limit of 300 uW.
+The power bench gave 295.4 uW for the channel at tt, 1.2 V and 100 MHz at
+delay code 16, the one code that it then ran (57.1 uW from VDDQ and 238.3 uW
+from VRAIL), against the limit of 300 uW.
 The driver takes about 215 uW of it. Before the resize for matching the
 channel took 250.2 uW, so the wider chains and gates cost about 42 uW, and
 no wider taper fits under the limit.

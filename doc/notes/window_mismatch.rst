@@ -39,8 +39,9 @@ The match bench at ss_cold with 30 samples (``signoff sim
 signoff/droop_probe.toml match --corner ss_cold --samples 30`` at reltol
 1e-4, schematic blocks and the extracted ring) gave 30 of 30 samples within 2 toggles. The
 windows spread from 188 to 271 ps (sigma 16.7 ps) and the largest count error
-was 2. The power bench gives 295 uW at tt, 1.2 V and 100 MHz, against the
-limit of 300 uW, so the driver has no room left to grow.
+was 2. The power bench then gave 295 uW at tt, 1.2 V and 100 MHz at delay
+code 16, the one code that it ran, against the limit of 300 uW, so the driver
+had no room left to grow.
 
 Attempts
 --------

@@ -75,7 +75,7 @@ without a row, the spread of the window error over the ring's phase (39.9,
 0.095 and 0.289 period a microsecond) and the jitter of one window (0.00076,
 0.00068 and 0.00086 period). The flow prints the sequencer's power at 100 MHz
 as an estimate without a row: 1444 uW with both clocks running ungated, far
-over the architecture's 40 uW budget, beside the channel's 295 uW; and its
+over the architecture's 40 uW budget, beside the channel's 298 uW; and its
 standard-cell area, 12434 um2 in a core of 140.2 x 136.1 um.
 
 The drawn core passes the kit's DRC with no error and matches its schematic in
@@ -356,8 +356,8 @@ over the eight runs; it was not done.
 
 KLU gave the same waves on the gated match deck, but whole match and chain runs
 at tt took 4% and 0% less time than with the sparse solver, and the power bench
-read 321.6 uW with KLU against 295.4 uW, so the benches keep the sparse
-solver. The trapezoidal rule agrees with the tighter runs within 0.2 ps, 0.5
+read 321.6 uW with KLU against 295.4 uW (delay code 16), so the benches keep
+the sparse solver. The trapezoidal rule agrees with the tighter runs within 0.2 ps, 0.5
 ps nearer than gear at 10 ps, for 7% less time; it was not run at the other
 corners, and it moved the trim code at tt from 1 to 0 in an earlier match
 run, where the two codes tie.
@@ -373,11 +373,11 @@ window and power decks keep 1e-4.
 The list that CI prints is `signoff/pending`. At ss_cold, VRAIL 0.90 V, the
 window's slowest edge is 33.8 ps against 30 ps. Three recorded attempts did
 not close it, and a taper that would close it does not fit under the power
-limit, since the channel takes 295 uW of 300 uW. Each attempt has its own
-record, as the locked limits name them: the design notes "Window edges at
-ss_cold, attempt 1: larger last stages", "Window edges at ss_cold, attempt 2:
-wider tapers" and "Window edges at ss_cold, attempt 3: window gates twice as
-wide".
+limit, since the channel takes 298 uW of 300 uW at its longest delay code.
+Each attempt has its own record, as the locked limits name them: the design
+notes "Window edges at ss_cold, attempt 1: larger last stages", "Window edges
+at ss_cold, attempt 2: wider tapers" and "Window edges at ss_cold, attempt 3:
+window gates twice as wide".
 
 The window answers a moving rail. The window_slope bench ramps the rail at
 0.25 mV/ps through the third window, falling and rising, over both edges'
