@@ -7,8 +7,8 @@ through by hand. The table gives the fix that went into the design and the test
 or run that covers it now. A later read of the plan added three cases, and a
 second round, on the first cut and the revised window, added seven more. A
 third round, on ring-phase capture and the CPU budget, added five, and a
-fourth, on a rail that moves while a window forms, five more. The last row
-is a fault found later in the built channel.
+fourth, on a rail that moves while a window forms, five more. The last two
+rows are faults found later in the built channel.
 "Pending" means the covering test is not built yet and the item stands in
 ``signoff/pending``. "Not yet built" marks a case whose part (ring-phase
 capture, the moving-rail readout and its recorded run) is still to come, so
@@ -287,3 +287,8 @@ nothing covers it yet.
      - high
      - Smaller delay steps and gates: 298.3 uW at code 63.
      - power, at codes 16, 31 and 63.
+   * - The documents gave window_edges as missed at ss_cold alone, but slow
+       transistors at 0.90 V also miss at 100 C and at VDDQ 1.32 V.
+     - low
+     - The datasheet and the pending row name those misses.
+     - window_edges at ss_cold. Not covered at the other crossings.

@@ -46,7 +46,7 @@ benches, which measure an earlier window, pick 1.
 | count_match_mismatch (match.within_2), ss_cold, 0.90 V, 30 samples | at least 0.96 | | 1.00 (30 of 30) | | met |
 | count_monotonic (steps.min_rise_counts), tt | at least 1 count | 1 (8, 9, 11, 12, 14, 16, 18, 19) | | | met |
 | window_width (window.width_ps) | 150 to 250 ps | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | met |
-| window_edges (window.edge_ps) | at most 30 ps | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | open at ss_cold, 0.90 V |
+| window_edges (window.edge_ps) | at most 30 ps | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | not met on slow transistors at 0.90 V |
 | power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 295.4 (VDDQ 57.1, VRAIL 238.3) | | | met |
 | model_voltage_error (model.verr_rms_mv), model, 4096 windows | at most 4 mV rms | 2.83 | 2.55 | 2.75 | met |
 | model_agreement (steps.model_diff_counts), tt | at most 2 counts | 1 (model 7, 9, 11, 12, 14, 16, 18, 20) | | | met |

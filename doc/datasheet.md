@@ -120,10 +120,13 @@ each code at each corner.
 The delay code selects the sampling phase. D4 to D0 add 0 to 31 steps in
 binary sections of 1, 2, 4, 8 and 16 steps, and POL moves the start to the
 other edge of CLK. With POL, the two halves of the code range cover one clock
-period when the line spans at least half of it (delay_range). The step varies
-with the corner (delay_step), and the two halves overlap where the range
-exceeds half the period, so you must map each code to its phase at the
-operating corner rather than assume a fixed step.
+period when the line spans at least half of it (delay_range). On fast
+transistors at -20 C and VDDQ 1.32 V, which no corner covers, the line spans
+1086 ps (the delay_line bench with `--corner ff_hot --at temp=-20`, run once
+outside CI on 8214a02, schematic), so the two halves still cover a 2 ns period
+there. The step varies with the corner (delay_step), and the two halves
+overlap where the range exceeds half the period, so you must map each code to
+its phase at the operating corner rather than assume a fixed step.
 
 ## Figures
 
@@ -151,7 +154,7 @@ specification does not set the row.
 | count_match_mismatch (match.within_2), 0.90 V, 30 samples | at least 0.96 | schematic | not run | 1.00 (30 of 30) | not run | d10aefd | met |
 | count_monotonic (steps.min_rise_counts) | at least 1 count | schematic | 1 | not run | not run | d10aefd | met |
 | window_width (window.width_ps) | 150 to 250 ps | schematic | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | d10aefd | met |
-| window_edges (window.edge_ps) | at most 30 ps | schematic | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | d10aefd | not met at ss_cold, 0.90 V |
+| window_edges (window.edge_ps) | at most 30 ps | schematic | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | d10aefd | not met on slow transistors at 0.90 V |
 | power (power.total_uw), 1.2 V, 100 MHz | at most 300 uW | schematic | 295.4 | not run | not run | d10aefd | met |
 | model_voltage_error (model.verr_rms_mv), 4096 windows | at most 4 mV rms | model | 2.83 | 2.55 | 2.75 | d10aefd | met |
 | model_agreement (steps.model_diff_counts) | at most 2 counts | model against schematic | 1 | not run | not run | d10aefd | met |
@@ -304,14 +307,16 @@ from `.noise` and converts it to timing jitter over the stage's edge rate.
 ## Limits not met
 
 The slowest edge of the window at the ring's gates at ss_cold, VRAIL 0.90 V,
-is 33.8 ps against the specification's 30 ps (window_edges). The other
-corners and rail ends meet it, and the gated count still matches at that point,
-with and without mismatch. Three recorded attempts did not close it: larger
-last stages, longer tapers and window gates of twice the width. A taper that
-meets it needs about 250 uW for the two tapers, which does not fit under the
-power limit. One design note records each attempt: "Window edges at ss_cold,
-attempt 1: larger last stages", "Window edges at ss_cold, attempt 2: wider
-tapers" and "Window edges at ss_cold, attempt 3: window gates twice as wide".
+is 33.8 ps against the specification's 30 ps (window_edges). It also misses 30
+ps on slow transistors at VRAIL 0.90 V at 100 C and at VDDQ 1.32 V. Typical and
+fast transistors, and VRAIL 1.32 V, meet it. The gated count still matches at
+ss_cold, 0.90 V, with and without mismatch. Three recorded attempts did not
+close it: larger last stages, longer tapers and window gates of twice the
+width. A taper that meets it needs about 250 uW for the two tapers, which does
+not fit under the power limit. One design note records each attempt: "Window
+edges at ss_cold, attempt 1: larger last stages", "Window edges at ss_cold,
+attempt 2: wider tapers" and "Window edges at ss_cold, attempt 3: window gates
+twice as wide".
 
 The window answers a moving rail, and the project's window_slope rows are
 not met. The window_slope bench ramps the rail at 0.25 mV/ps through a
