@@ -53,5 +53,14 @@ The smaller steps were chosen in scratch runs of the line alone at tt and
 ff_hot, which are not kept. An NMOS of 0.13 um, or of 0.2 um without the step
 capacitor, drew a little less but left the ff_hot range under 1000 ps. Section
 capacitors of 0.45 um or less made each section 8 to 23 ps shorter than its
-steps. The window and window_slope benches do not include the delay line, and
-CLKD leaves the same output buffer, so the window and its edges did not move.
+steps.
+
+The window and window_slope benches do not include the delay line, and their
+figures in the run 8214a02 equal those of d10aefd. In the whole channel the
+CLKD edges into the one-shot moved by under 1 ps. The chain bench at ss_cold,
+0.90 V (``signoff sim signoff/droop_probe.toml chain --corner ss_cold --at
+vrail=0.9`` on fcc7e52, and the run 8214a02) gave a window of 233.0 ps against
+233.8 ps and the same count, but the earliest change of CNT after a capture
+edge moved from 0.45 to 0.05 ns, because one counter ripple of the burst now
+starts just after an edge rather than before it. The capture filter covers a
+read inside a ripple, and function_readout is met at every corner.

@@ -22,13 +22,13 @@ CLK --> delay_line --CLKD--> one_shot --S/SB--> level_shifter (start) --SR--+
 
 ## Results
 
-The figures below come from a clean-clone run of `taskset -c 2-7 bash
-.ci/run` (6 cores) on 2026-12-25 on commit d10aefd (`signoff run
-signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`), which
-ended SIGNOFF PASS for gated_ring and SIGNOFF OPEN for droop_probe, with
-window_edges and the three window_slope rows open. Later commits changed only
-the stage-table script, which CI does not run, its tests and documents. The gated ring core is the
-extracted layout (capacitance only) in every bench; every other block is its
+The figures below come from a clean-clone run of `bash .ci/run` (8 cores,
+alone) on 2026-12-26 on commit 8214a02 (`signoff run signoff/gated_ring.toml`
+and `signoff run signoff/droop_probe.toml`), which ended SIGNOFF PASS for
+gated_ring and SIGNOFF OPEN for droop_probe, with window_edges and the three
+window_slope rows open. Later commits changed only documents, the wording of
+the pending rows and the delay_range row's about text. The gated ring core is
+the extracted layout (capacitance only) in every bench; every other block is its
 schematic, with junction areas and estimated wire loads. The model rows come
 from the error model, built at each corner from block runs of that extracted
 core with the schematic driver and shifters; the flow rows from the kit's
@@ -47,7 +47,7 @@ benches, which measure an earlier window, pick 1.
 | count_monotonic (steps.min_rise_counts), tt | at least 1 count | 1 (8, 9, 11, 12, 14, 16, 18, 19) | | | met |
 | window_width (window.width_ps) | 150 to 250 ps | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | met |
 | window_edges (window.edge_ps) | at most 30 ps | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | not met on slow transistors at 0.90 V |
-| power (power.total_uw), tt, 1.2 V, 100 MHz | at most 300 uW | 295.4 (VDDQ 57.1, VRAIL 238.3) | | | met |
+| power (power.total_uw), tt, 1.2 V, 100 MHz, largest of delay codes 16, 31 and 63 | at most 300 uW | 298.3 at code 63 (VDDQ 59.6, VRAIL 238.6); 297.9 at code 31, 292.5 at code 16 | | | met |
 | model_voltage_error (model.verr_rms_mv), model, 4096 windows | at most 4 mV rms | 2.83 | 2.55 | 2.75 | met |
 | model_agreement (steps.model_diff_counts), tt | at most 2 counts | 1 (model 7, 9, 11, 12, 14, 16, 18, 20) | | | met |
 | insensitive_range (model.insens_max_mv), model, stretch | at most 5 mV | 24.5 | 20.5 | 25.5 | printed only (missed) |
@@ -66,13 +66,13 @@ benches, which measure an earlier window, pick 1.
 | rail_step_match (own row, rail_step.count_error) | at most 2 toggles | 2 | 0 | 2 | met |
 | second_burst_match (own row, second_burst.count_error), tt, from three held edges | at most 2 toggles | 0 / 0 | | | met |
 | window_slope (own rows, window_slope.slope_ps_per_mv), 0.25 mV/ps ramps | at most 0.25, 0.36 and 0.17 ps/mV | 0.545 | 0.812 | 0.358 | open at every corner |
-| delay_step (own row, delay_line.step_min_ps) | at least 1 ps | 42.4 | 59.2 | 23.9 | met |
-| delay_range (own row, delay_line.range_ps) | at least 1000 ps | 1485 | 2547 | 1025 | met |
+| delay_step (own row, delay_line.step_min_ps) | at least 1 ps | 46.2 | 65.0 | 37.3 | met |
+| delay_range (own row, delay_line.range_ps) | at least 1000 ps | 1656 | 2709 | 1275 | met |
 
 The model bench also prints, as estimates
-without a row, the spread of the window error over the ring's phase (39.9,
-43.1 and 24.8 ps at tt, ss_cold and ff_hot), the hold drift (at most 0.175,
-0.095 and 0.289 period a microsecond) and the jitter of one window (0.00076,
+without a row, the spread of the window error over the ring's phase (40.1,
+43.6 and 24.4 ps at tt, ss_cold and ff_hot), the hold drift (at most 0.145,
+0.095 and 0.295 period a microsecond) and the jitter of one window (0.00076,
 0.00068 and 0.00086 period). The flow prints the sequencer's power at 100 MHz
 as an estimate without a row: 1444 uW with both clocks running ungated, far
 over the architecture's 40 uW budget, beside the channel's 298 uW; and its
@@ -92,10 +92,10 @@ model_voltage_error (at ff_hot).
 
 The chain bench prints the CLKD-to-CNT delays that the sequencer's
 constraints take, from the earliest first change to the latest last change of
-CNT after a capturing CLKD edge: 0.16 to 1.46 ns at tt, 0.45 to 1.93 ns at
-ss_cold and 0.03 to 1.76 ns at ff_hot. At ss_cold, both rail ends, the latest
-change comes after the 1.8 ns that the plan budgets, so the capture filter is
-relied on there. The free-running drawn core runs at 1.26 GHz at tt, 1.2 V
+CNT after a capturing CLKD edge: 0.16 to 1.46 ns at tt, 0.05 to 1.93 ns at
+ss_cold and 0.03 to 1.77 ns at ff_hot. At ss_cold, both rail ends, the latest
+change comes after the 1.8 ns that the plan budgets, and at 0.90 V one ripple
+starts 0.05 ns after a capture edge, so the capture filter is relied on there. The free-running drawn core runs at 1.26 GHz at tt, 1.2 V
 (1.43 GHz as a schematic without wiring), below the plan's first band of 2.1
 to 2.4 GHz; the design note "Ring slower than planned" gives the reason.
 
@@ -227,7 +227,7 @@ last column is an estimate; the whole clean-clone `.ci/run` below is measured.
 | hold (1 us hold, clock stopped in the hold) | 3 | 2.5 | 8 | loaded, dcbd05c |
 | rail_step | 3 | 2.5 | 7 | loaded, dcbd05c |
 | window (reltol 1e-4; three corners, and three for its planted fault) | 12 | 0.5 | 7 | loaded, dcbd05c |
-| power (reltol 1e-4) | 1 | 2.9 | 3 | loaded, 9e7b5dd |
+| power (reltol 1e-4; delay codes 16, 31 and 63, one after another) | 1 | 11.0 | 11 | alone, fcc7e52 (3.0 for code 16 alone on 9ea30be, the same day) |
 | window_slope (a still run and four ramps, reltol 1e-4) | 3 | 0.9 | 3 | three at once on three otherwise idle cores |
 
 The flow, the sequencer's Icarus bench, the unit tests and gated_ring.toml
@@ -245,6 +245,7 @@ Whole clean-clone `.ci/run`, each with an empty HOME under `/usr/bin/time -v`:
 
 | Run | Commit | CPU-minutes (user + system) | Wall | Result |
 |---|---|---|---|---|
+| `bash .ci/run` (8 cores, alone) | 8214a02 | 257 (15352 s + 73 s) | 36 minutes | passed |
 | `taskset -c 0,1 bash .ci/run` (2 cores), with the 6-core run below beside it for its first 45 minutes | d9023f6 | 245 (14620 s + 67 s) | 124 minutes | passed |
 | `taskset -c 2-7 bash .ci/run` (6 cores) | d10aefd | 249 (14870 s + 71 s) | 45 minutes | passed |
 | `taskset -c 0,1 bash .ci/run` (2 cores), with a 6-core run beside it | 2dcc7f7 | 210 (12571 s + 58 s) | 107 minutes | passed |

@@ -139,7 +139,8 @@ from the kit's stock OpenROAD flow on the sequencer.
 
 | Run | What was run | Verdict |
 |---|---|---|
-| d10aefd | Clean-clone `taskset -c 2-7 bash .ci/run` (6 cores) on 2026-12-25 on commit d10aefd: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow. Later commits changed only the stage-table script, which CI does not run, its tests and documents. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges and window_slope open) |
+| 8214a02 | Clean-clone `bash .ci/run` (8 cores, alone) on 2026-12-26 on commit 8214a02: `signoff run signoff/gated_ring.toml` and `signoff run signoff/droop_probe.toml`, with the model and the flow. Later commits changed only documents, the wording of the pending rows and the delay_range row's about text. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges and window_slope open) |
+| d10aefd | Clean-clone `taskset -c 2-7 bash .ci/run` (6 cores) on 2026-12-25 on commit d10aefd, before the delay line's steps were made smaller. Every figure of the table below except power, delay_step, delay_range and the CLKD-to-CNT delay was the same in both runs. The plots come from this run. | SIGNOFF PASS for gated_ring, SIGNOFF OPEN for droop_probe (window_edges and window_slope open) |
 | core sweep | `make core-sweep` at tt, once, on the design of 78f84fc | no verdict; recorded in the design note "Lock widths against the core" |
 
 The corners are tt (27 C, VDDQ 1.2 V, VRAIL 1.2 V), ss_cold (-20 C, VDDQ
@@ -150,34 +151,34 @@ specification does not set the row.
 
 | Row (figure) | Limit | Source | tt | ss_cold | ff_hot | Run | State |
 |---|---|---|---|---|---|---|---|
-| gated_count_match (match.count_error), 64 windows at 500 MHz | at most 2 toggles | schematic | 1 / 0 | 1 / 0 | 0 / 0 | d10aefd | met |
-| count_match_mismatch (match.within_2), 0.90 V, 30 samples | at least 0.96 | schematic | not run | 1.00 (30 of 30) | not run | d10aefd | met |
-| count_monotonic (steps.min_rise_counts) | at least 1 count | schematic | 1 | not run | not run | d10aefd | met |
-| window_width (window.width_ps) | 150 to 250 ps | schematic | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | d10aefd | met |
-| window_edges (window.edge_ps) | at most 30 ps | schematic | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | d10aefd | not met on slow transistors at 0.90 V |
-| power (power.total_uw), 1.2 V, 100 MHz | at most 300 uW | schematic | 295.4 | not run | not run | d10aefd | met |
-| model_voltage_error (model.verr_rms_mv), 4096 windows | at most 4 mV rms | model | 2.83 | 2.55 | 2.75 | d10aefd | met |
-| model_agreement (steps.model_diff_counts) | at most 2 counts | model against schematic | 1 | not run | not run | d10aefd | met |
-| insensitive_range (model.insens_max_mv), stretch | at most 5 mV | model | 24.5 | 20.5 | 25.5 | d10aefd | printed only, missed |
-| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | schematic | 0 | 0 | 0 | d10aefd | printed only |
-| function_typical (chain.count_error) | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | d10aefd | met |
-| function_readout (chain.readout_error) | 0 counts | schematic with RTL | 0 / 0 | 0 / 0 | 0 / 0 | d10aefd | met |
-| startup (startup.count_error), both supply orders | at most 2 toggles | schematic with RTL | 0, 0 | 1, 0 | 0, 0 | d10aefd | met |
-| sequencer_bench (seq_bench.failures) | 0 | RTL in Icarus | 0 | not run | not run | d10aefd | met |
-| sequencer_reset (seq_bench.reset_unknown_bits) | 0 | RTL in Icarus | 0 | not run | not run | d10aefd | met |
-| flow_clock (flow.clock_period_ns) | at most 2.0 ns | flow, slow and fast Liberty | 2.000 | not run | not run | d10aefd | met |
-| flow_setup_slack (flow.setup_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.000 | not run | not run | d10aefd | met |
-| flow_hold_slack (flow.hold_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.011 | not run | not run | d10aefd | met |
-| flow_route_violations (flow.route_violations) | 0 | flow | 0 | not run | not run | d10aefd | met |
-| core_count_match (core.count_error), ring core alone | at most 2 toggles | extracted layout | 1 / 0 | 1 / 1 | 0 / 1 | d10aefd | met |
-| reference_length (match.reference_error_ps) | -3 to 3 ps | schematic | 0.29 / 0.71 | 0.15 / 0.02 | -0.03 / 0.71 | d10aefd | met |
-| rail_step_match (rail_step.count_error) | at most 2 toggles | schematic | 2 | 0 | 2 | d10aefd | met |
-| second_burst_match (second_burst.count_error), from three held edges | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | d10aefd | met |
-| window_slope (window_slope.slope_ps_per_mv), own rows, 0.25 mV/ps ramps | at most 0.25, 0.36 and 0.17 ps/mV | schematic | 0.545 | 0.812 | 0.358 | d10aefd | not met |
-| delay_step (delay_line.step_min_ps) | at least 1 ps | schematic | 42.4 | 59.2 | 23.9 | d10aefd | met |
-| delay_range (delay_line.range_ps) | at least 1000 ps | schematic | 1485 | 2547 | 1025 | d10aefd | met |
-| Trim code chosen by the window bench at VRAIL 1.11 V | | schematic | 0 | 0 | 2 | d10aefd | printed only |
-| CLKD to CNT delay, earliest first change to latest last change (chain bench) | | schematic with RTL | 0.16 to 1.46 ns | 0.45 to 1.93 ns | 0.03 to 1.76 ns | d10aefd | printed only |
+| gated_count_match (match.count_error), 64 windows at 500 MHz | at most 2 toggles | schematic | 1 / 0 | 1 / 0 | 0 / 0 | 8214a02 | met |
+| count_match_mismatch (match.within_2), 0.90 V, 30 samples | at least 0.96 | schematic | not run | 1.00 (30 of 30) | not run | 8214a02 | met |
+| count_monotonic (steps.min_rise_counts) | at least 1 count | schematic | 1 | not run | not run | 8214a02 | met |
+| window_width (window.width_ps) | 150 to 250 ps | schematic | 202.3 / 180.3 | 241.6 / 216.8 | 208.2 / 189.2 | 8214a02 | met |
+| window_edges (window.edge_ps) | at most 30 ps | schematic | 26.8 / 13.3 | 33.8 / 14.1 | 22.0 / 12.6 | 8214a02 | not met on slow transistors at 0.90 V |
+| power (power.total_uw), 1.2 V, 100 MHz, largest of delay codes 16, 31 and 63 | at most 300 uW | schematic | 298.3 (code 63) | not run | not run | 8214a02 | met |
+| model_voltage_error (model.verr_rms_mv), 4096 windows | at most 4 mV rms | model | 2.83 | 2.55 | 2.75 | 8214a02 | met |
+| model_agreement (steps.model_diff_counts) | at most 2 counts | model against schematic | 1 | not run | not run | 8214a02 | met |
+| insensitive_range (model.insens_max_mv), stretch | at most 5 mV | model | 24.5 | 20.5 | 25.5 | 8214a02 | printed only, missed |
+| hold_1us (hold.count_shift) at 100 C, stretch | at most 1 count | schematic | 0 | 0 | 0 | 8214a02 | printed only |
+| function_typical (chain.count_error) | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | 8214a02 | met |
+| function_readout (chain.readout_error) | 0 counts | schematic with RTL | 0 / 0 | 0 / 0 | 0 / 0 | 8214a02 | met |
+| startup (startup.count_error), both supply orders | at most 2 toggles | schematic with RTL | 0, 0 | 1, 0 | 0, 0 | 8214a02 | met |
+| sequencer_bench (seq_bench.failures) | 0 | RTL in Icarus | 0 | not run | not run | 8214a02 | met |
+| sequencer_reset (seq_bench.reset_unknown_bits) | 0 | RTL in Icarus | 0 | not run | not run | 8214a02 | met |
+| flow_clock (flow.clock_period_ns) | at most 2.0 ns | flow, slow and fast Liberty | 2.000 | not run | not run | 8214a02 | met |
+| flow_setup_slack (flow.setup_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.000 | not run | not run | 8214a02 | met |
+| flow_hold_slack (flow.hold_slack_ns), 5% derate | at least 0 ns | flow, slow and fast Liberty | 0.011 | not run | not run | 8214a02 | met |
+| flow_route_violations (flow.route_violations) | 0 | flow | 0 | not run | not run | 8214a02 | met |
+| core_count_match (core.count_error), ring core alone | at most 2 toggles | extracted layout | 1 / 0 | 1 / 1 | 0 / 1 | 8214a02 | met |
+| reference_length (match.reference_error_ps) | -3 to 3 ps | schematic | 0.29 / 0.71 | 0.15 / 0.02 | -0.03 / 0.71 | 8214a02 | met |
+| rail_step_match (rail_step.count_error) | at most 2 toggles | schematic | 2 | 0 | 2 | 8214a02 | met |
+| second_burst_match (second_burst.count_error), from three held edges | at most 2 toggles | schematic with RTL | 0 / 0 | not run | not run | 8214a02 | met |
+| window_slope (window_slope.slope_ps_per_mv), own rows, 0.25 mV/ps ramps | at most 0.25, 0.36 and 0.17 ps/mV | schematic | 0.545 | 0.812 | 0.358 | 8214a02 | not met |
+| delay_step (delay_line.step_min_ps) | at least 1 ps | schematic | 46.2 | 65.0 | 37.3 | 8214a02 | met |
+| delay_range (delay_line.range_ps) | at least 1000 ps | schematic | 1656 | 2709 | 1275 | 8214a02 | met |
+| Trim code chosen by the window bench at VRAIL 1.11 V | | schematic | 0 | 0 | 2 | 8214a02 | printed only |
+| CLKD to CNT delay, earliest first change to latest last change (chain bench) | | schematic with RTL | 0.16 to 1.46 ns | 0.05 to 1.93 ns | 0.03 to 1.77 ns | 8214a02 | printed only |
 
 The transistor counts of count_monotonic and the model's counts at the eight
 rail steps are in the count plot below. The match bench at ss_cold, 0.90 V,
@@ -187,16 +188,21 @@ count error of 2.
 ## Power
 
 The power row measures the channel's transistors in both domains at tt, 1.2 V,
-with windows at 100 MHz. The sequencer runs as RTL in those benches and draws
-no current there, so its power is the OpenROAD flow's estimate at 100 MHz at
-the typical corner, given beside the channel's figure and not part of the row.
+with windows at 100 MHz. The delay line's own power grows with the delay code,
+by about 0.37 uW a code, because every step up to the tap switches twice each
+clock period. The bench therefore runs code 16, code 31 (the longest with POL
+low) and code 63 (the longest with POL high), and the row takes the largest
+total. The channel takes 292.5 uW at code 16, 297.9 uW at code 31 and
+298.3 uW at code 63. The sequencer runs as RTL in those benches and draws no
+current there, so its power is the OpenROAD flow's estimate at 100 MHz at the
+typical corner, given beside the channel's figure and not part of the row.
 
 | Part | Power (uW) | Source | Run |
 |---|---|---|---|
-| Channel, VDDQ | 57.1 | schematic | d10aefd |
-| Channel, VRAIL | 238.3 | schematic | d10aefd |
-| Sequencer, VDDQ, both clocks at 100 MHz | 1444.4 (estimate) | flow's power report | d10aefd |
-| Channel and sequencer | 1739.8 (estimate) | sum | d10aefd |
+| Channel, VDDQ, delay code 63 | 59.6 | schematic | 8214a02 |
+| Channel, VRAIL, delay code 63 | 238.6 | schematic | 8214a02 |
+| Sequencer, VDDQ, both clocks at 100 MHz | 1444.4 (estimate) | flow's power report | 8214a02 |
+| Channel and sequencer | 1742.7 (estimate) | sum | 8214a02 |
 
 ## Area
 
@@ -208,16 +214,16 @@ diffusion), and twice that for wiring. The kit's wire loads take no area.
 
 | Part | Instances | Devices each | Area (um2) | Source | Run |
 |---|---|---|---|---|---|
-| gated_ring core, drawn 36.3 x 32.8 um | 1 | 40 | 1192 | extracted layout | d10aefd |
-| sequencer, standard cells without fill, in a core of 140.2 x 136.1 um | 1 | | 12434 | OpenROAD flow | d10aefd |
-| delay_line | 1 | 189 | 147 | estimate from devices | |
+| gated_ring core, drawn 36.3 x 32.8 um | 1 | 40 | 1192 | extracted layout | 8214a02 |
+| sequencer, standard cells without fill, in a core of 140.2 x 136.1 um | 1 | | 12434 | OpenROAD flow | 8214a02 |
+| delay_line | 1 | 189 | 110 | estimate from devices | |
 | one_shot | 1 | 33 | 153 | estimate from devices | |
 | level_shifter | 3 | 10 | 158 | estimate from devices | |
 | gate_driver | 1 | 44 | 791 | estimate from devices | |
 | tspc_counter | 1 | 72 | 76 | estimate from devices | |
 | schmitt_buf | 4 | 16 | 93 | estimate from devices | |
-| Undrawn blocks in all | | | 1419 | estimate from devices | |
-| Channel and sequencer, cells and estimates | | | 15045 | sum | d10aefd |
+| Undrawn blocks in all | | | 1382 | estimate from devices | |
+| Channel and sequencer, cells and estimates | | | 15008 | sum | 8214a02 |
 
 Treat the estimates as a lower bound. The same rule gives 116 um2 for the ring
 core, which was drawn for matching with a tie column, equal stage wires and a
