@@ -153,8 +153,8 @@ Redraw the datasheet's plots from a whole droop_probe run:
     make plots
 
 Run the tests (the unit tests of the counting code, the model and the plots,
-the sequencer's Icarus bench and both sign-off configurations, 107 to 124
-minutes on 2 cores and 45 on 6):
+the sequencer's Icarus bench and both sign-off configurations, 107 to 139
+minutes on 2 cores and 36 to 45 on 6 to 8):
 
     make test
 
@@ -245,12 +245,21 @@ Whole clean-clone `.ci/run`, each with an empty HOME under `/usr/bin/time -v`:
 
 | Run | Commit | CPU-minutes (user + system) | Wall | Result |
 |---|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run` (2 cores), other cores idle | 0a54890 | 272 (16252 s + 77 s) | 139 minutes | passed, over CI's 120 minutes |
 | `bash .ci/run` (8 cores, alone) | 8214a02 | 257 (15352 s + 73 s) | 36 minutes | passed |
 | `taskset -c 0,1 bash .ci/run` (2 cores), with the 6-core run below beside it for its first 45 minutes | d9023f6 | 245 (14620 s + 67 s) | 124 minutes | passed |
 | `taskset -c 2-7 bash .ci/run` (6 cores) | d10aefd | 249 (14870 s + 71 s) | 45 minutes | passed |
 | `taskset -c 0,1 bash .ci/run` (2 cores), with a 6-core run beside it | 2dcc7f7 | 210 (12571 s + 58 s) | 107 minutes | passed |
 | `taskset -c 2-7 bash .ci/run` (6 cores) | 2dcc7f7 | 234 (13973 s + 67 s) | 43 minutes | passed |
 | `bash .ci/run` (8 cores, alone) | c401b4f | 238 (14217 s + 64 s) | 35 minutes | passed |
+
+Commit 0a54890 runs the same benches as 8214a02 (only documents and the
+pending rows' wording differ), and both runs gave the same figures. Against
+d10aefd they add the power bench's two longer delay codes, about 8
+CPU-minutes, and the delay line's smaller steps. The rest of the rise from
+209 to 249 CPU-minutes before to 257 and 272 is the machine's speed on the
+day, which was not measured side by side. The 2-core run took 139 minutes,
+19 over CI's 120.
 
 Commit d9023f6 changes only the model bench from 2dcc7f7's benches, and it
 gave the same figures as the 6-core run of d10aefd, which adds the
@@ -415,8 +424,9 @@ Measured but not rows of the specification:
   0.514 V.
 - The sequencer's power estimate, 1444 uW at 100 MHz, is far over the
   architecture's 40 uW budget, because neither clock is gated.
-- The whole clean-clone CI took 210 to 245 CPU-minutes and 107 to 124
-  minutes on 2 cores, as the machine's speed went, against the 170
+- The whole clean-clone CI took 210 to 272 CPU-minutes and 107 to 139
+  minutes on 2 cores, as the machine's speed and the benches went (139 on
+  0a54890, with the power bench at three delay codes), against the 170
   CPU-minutes and 105 minutes that a 2-core machine needs. The model bench
   takes 10.5 CPU-minutes at tt against 6 (7.8 on a faster day), and the long
   decks keep their 10 ps largest step, since larger ones moved the windows and
