@@ -18,7 +18,8 @@ capacitor. The steps are now minimum-width inverters (PMOS 0.15/0.13 um, NMOS
 code are 0.3 um rather than 0.4 um. Section 0's long capacitor went from 1.05
 to 0.9 um, so that its one step still matches the weaker NAND. The 1 fF wire
 load per node is the estimate that every schematic carries, and it is now
-about half of a step's load.
+about two fifths of a step's load (about 2.5 fF from 0.37 uW a code at 1.2 V
+and 100 MHz).
 
 The figures are from the schematic. The power rows come from
 ``signoff sim signoff/droop_probe.toml power --corner tt``, on fcc7e52 before

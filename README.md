@@ -95,7 +95,8 @@ constraints take, from the earliest first change to the latest last change of
 CNT after a capturing CLKD edge: 0.16 to 1.46 ns at tt, 0.05 to 1.93 ns at
 ss_cold and 0.03 to 1.77 ns at ff_hot. At ss_cold, both rail ends, the latest
 change comes after the 1.8 ns that the plan budgets, and at 0.90 V one ripple
-starts 0.05 ns after a capture edge, so the capture filter is relied on there. The free-running drawn core runs at 1.26 GHz at tt, 1.2 V
+starts 0.05 ns after a capture edge, so the capture filter is relied on there.
+The free-running drawn core runs at 1.26 GHz at tt, 1.2 V
 (1.43 GHz as a schematic without wiring), below the plan's first band of 2.1
 to 2.4 GHz; the design note "Ring slower than planned" gives the reason.
 
